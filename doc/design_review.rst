@@ -2,8 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan. They worked
-concrete cases by hand and reported faults that they could show. A second reading of the plan added cases 12 to 16, which were worked through against the first circuits. The
-changes that the first circuits brought to the plan were reviewed the same way, which gave cases 17 to 21.
+concrete cases by hand and reported faults that they could show. A second reading of the plan added cases 12 to
+16, which were worked through against the first circuits. The changes that the first circuits brought to the
+plan were reviewed the same way, which gave cases 17 to 21. The first circuits also showed that the thin-oxide
+input pair's gate current had no DC path, so the plan gained a leakage servo on each summing node and was
+reviewed once more. That review's findings are cases G1 to G7, as numbered in "Design review of the merframe
+plan", section "Review of the change for gate tunnelling".
 Each row gives the failing case, its severity, what the design does about it and the run that covers it.
 
 .. list-table::
@@ -76,15 +80,16 @@ Each row gives the failing case, its severity, what the design does about it and
    * - 11
      - A capture taken straight after reset, or after an early STROBE, holds VREF or a kicked OUT2.
      - serious
-     - TEST_EN is accepted only after one full normal frame after RST_N, STROBE only from cycle 120, and a missing
-       STROBE leaves the memories holding.
+     - TEST_EN is accepted only after the acquire phase (case G2) and one full normal frame after it, STROBE only
+       from cycle 120, and a missing STROBE leaves the memories holding.
      - RTL testbench cases for reset, early, late and missing STROBE and test entry.
    * - 12
      - At power-up both preamplifier gates start at 0 V and the REF-side gate charges only through its
        pseudo-resistor (about 22 s at ff and 70 C), so OUT1 stays saturated long after TEST_EN is accepted.
      - serious
      - Reset switches across the pseudo-resistors of both stages, closed by amp_rst from RST_N until one full
-       frame after its release. TEST_EN is refused until one more full frame has run.
+       frame after its release. The servos' acquire phase follows (case G2), and TEST_EN is refused until one
+       more full frame has run after it.
      - A power-up transient from all nodes at 0 V that ends in a correct gain reading is not built yet and is on
        the pending list. A first run of the two stages from 0 V showed OUT2 leaving VREF after the reset
        because of the pairs' gate leakage (see the note on gate leakage).
@@ -99,10 +104,12 @@ Each row gives the failing case, its severity, what the design does about it and
      - In the frames and testmode benches only the phase buffers draw logic current, so a channel upset by
        clock-rate supply spikes through 1 ohm and 1 nH passes every row.
      - serious
-     - Transistor-level kit flip-flops clocked by CLK, drawing at least the gate-level sequencer's current, are
-       to sit on the shared supply in the frames bench. A first aggressor of four toggling flip-flops with large
-       buffers (4.8 uA at typical) took 371 s of CPU for 42 us alone, so it is not in the bench yet.
-     - Open, on the pending list.
+     - A first aggressor of four toggling kit flip-flops with large buffers (4.8 uA at typical) took 371 s of CPU
+       for 42 us alone. The logic beside the channel is therefore modelled by a source on the shared VDD that
+       draws, at each CLK edge, four times the supply charge that the gate-level sequencer draws at transistor
+       level (case 20). benches/include/logic_aggressor.sp is that source (3.88 pC on each rising and 3.28 pC
+       on each falling edge, see the note on the clock aggressor).
+     - Open, on the pending list, until the frames bench instances logic_aggressor.
    * - 15
      - The tester sees neither the memory parity nor a valid flag, so a fixed STROBE count reads the wrong frame
        half the time, and an undefined return of Ctest leaves 6 % of a step in the next zero frame.
@@ -143,12 +150,74 @@ Each row gives the failing case, its severity, what the design does about it and
      - With the power bench on the RTL, no bench carries the sequencer's own register current, including the
        counter that wraps on the capture edge.
      - minor
-     - Not fixed, for the CPU cost of the gate netlist. A short gate-level window around one capture is the
-       suggested check.
-     - On the pending list, with case 14.
+     - ``make aggressor`` runs the gate netlist at transistor level over two short windows around a capture,
+       measures the supply charge of each CLK edge and writes benches/include/logic_aggressor.sp. It is kept
+       out of CI for its CPU time (about 10 minutes).
+     - ``make aggressor`` at tt: 4.1 to 4.35 uW, at most 969 fC on a rising and 820 fC on a falling edge (note
+       on the clock aggressor). Replayed in a bench with case 14.
    * - 21
      - Three test sequences with re-entry at the ninth STROBE need about 25 frames, not 18, so the testmode bench
        runs longer than the 8 minutes planned.
      - minor
      - Accepted. The bench's time is recorded in the sign-off logs and the bench has a limit of 15 minutes.
      - CI wall time in the README.
+   * - G1
+     - A servo zero made by a pseudo-resistor follows its spread of three decades (1.2 TΩ at tt, 13 GΩ at ff and
+       70 C, 42 TΩ at ss and 0 C). A zero at 0.25 Hz at tt moves to about 22 Hz at ff, which leaves about 12
+       degrees of phase margin and 13 dB of peaking.
+     - serious
+     - The proportional term comes from a capacitor ratio, and the integral zero is placed at 0.5 Hz or below at
+       ff and 70 C.
+     - Rows pm_servo_pre and pm_servo_stage2 at every corner, in the normal and the acquire mode, and row hpf.
+       The servo loops in the loop bench are not built yet, listed as pending.
+   * - G2
+     - At power-up the servo capacitors start at 0 V, and in reset the switches carry the gate current, so the
+       servos learn nothing. After amp_rst falls OUT1 ramps at 85 V/s at ff (170 pA into 2 pF). With TEST_EN
+       accepted one frame later, OUT1 moves 13.6 mV during the four-frame hold against a 15 mV test step.
+     - serious
+     - After amp_rst the sequencer runs an acquire phase of 6400 CLK periods (50 frames, 2 ms) with the
+       integrators' pseudo-resistors bypassed. It counts CLK cycles, so it ends whether STROBE comes or not.
+       TEST_EN is refused until the phase has ended and one more full frame has run. The bypass switches must
+       leave under 1 pA of sink error.
+     - The sequencer testbench's acquire cases (length, start half a period after amp_rst, no glitch, re-entry
+       after RST_N, TEST_EN refused during and just after the phase and accepted one frame later). Rows powerup
+       and test_gain. The steady bench prints OUT1's drift after the acquire phase. The powerup bench is not
+       built yet and is on the pending list.
+   * - G3
+     - With the inputs at 0.45 V the pair's source sits at 0.683 V at ff and 70 C. The pair's output conductance
+       rises from 0.32 uS at 0.20 V across it to 2.1 uS at 0.12 V, so OUT1 tops out at 0.43 to 0.46 V and an
+       open-loop gain of 73 dB is lost at 0.50 V.
+     - serious
+     - OUT1 gets a DC level of its own, about 0.33 V, set by the neg servo, and Cin2 blocks it.
+     - Rows gain and frames at the fast corner. The fullscale bench is not built yet, listed as pending.
+   * - G4
+     - A second-stage pair that keeps VSG at 0.443 V at ff and 70 C needs 0.569 V at ss, 1.08 V and 0 C. With a
+       0.45 V input that leaves 61 mV for a cascoded tail that needs 0.2 V. The same sizing gives a gm of 2.3 to
+       2.6 uS, and with the 1 pF probe the low-pass corner falls to about 5 kHz.
+     - serious
+     - A single-device tail, a lower input level of the second stage's own if the slow corner needs it, and CL2
+       centred again with the probe load.
+     - Rows lpf and frames at the slow corner. The fullscale bench and the crossings are not built yet, listed as
+       pending.
+   * - G5
+     - A minimum-area sense gate on pos puts its flicker noise on the input, weighted by fc/f above the servo
+       corner. A 0.15u/0.13u gate gives about 12.5 uVrms at fc = 1 Hz, which takes the noise row to about
+       14 uVrms.
+     - serious
+     - A sense gate of at least 20 um² with its gate current counted in the sink, or the OTA's tail sensed against
+       a replica. Every sense stage and reference is counted in the noise bench.
+     - Row noise at every corner. The servos' sense stages are not built yet, listed as pending.
+   * - G6
+     - The second stage's summing node was missing from the noise budget. Its current noise reaches the input
+       through Cf2 × 500 = 50 pF, so at ff and 70 C 11 pA of gate shot noise and a 20 GΩ sink give 2.1 uVrms
+       and a total of 6.4 uVrms.
+     - moderate
+     - The second stage uses the 1 pF unit too (Cf2 = 1 pF, Cin2 = 5 pF), which refers that node through 500 pF.
+     - Row noise at every corner.
+   * - G7
+     - The offset arithmetic did not close. A 0.5 mV systematic offset, 3 × 0.35 mV and 0.7 mV of carryover add
+       to 2.25 mV against the 2 mV row, and the 0.35 V difference behind the carryover exceeds the ±0.3 V OUT
+       range.
+     - minor
+     - A carryover budget of 0.1 % (0.35 mV) and an OUT range of ±0.35 V.
+     - Row cds_offset. The offset bench's carryover case is not built yet, listed as pending.

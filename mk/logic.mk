@@ -12,12 +12,12 @@ STDCELL_SPICE := $(STDCELL_DIR)/spice/sg13g2_stdcell.spice
 
 SEQUENCER_RTL := rtl/sequencer.sv
 SEQUENCER_PORTS := clk strobe test_en rst_n a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old \
-	cds_rst test_sel amp_rst vdd vss
+	cds_rst test_sel amp_rst acquire vdd vss
 
 # Scan, hold and clock-gating cells stay out of the netlist
 DONT_USE := -dont_use *sdf* -dont_use *sighold* -dont_use *lgcp* -dont_use *dlygate*
 
-.PHONY: rtl-sim rtl-test gates gates-test logic-reset
+.PHONY: rtl-sim rtl-test gates gates-test logic-reset aggressor
 
 rtl-sim: $(LOGIC_DIR)/sequencer.vvp
 
@@ -71,3 +71,10 @@ $(LOGIC_DIR)/tb_sequencer_gates.vvp: $(LOGIC_DIR)/sequencer_gates_flat.v tests/r
 logic-reset: $(LOGIC_DIR)/tb_sequencer.vvp
 	@$(VVP) -n $< > $(LOGIC_DIR)/tb_reset.log; status=$$?; \
 		grep '^unknown_outputs = ' $(LOGIC_DIR)/tb_reset.log || status=1; exit $$status
+
+# Supply charge per CLK edge of the gate netlist at transistor level, two 2.5 us windows at tt, each around a
+# capture, one in the acquire phase and one after it. About 10 minutes of CPU, so it stays out of CI.
+aggressor: $(LOGIC_DIR)/sequencer_gates.sp
+	$(PYTHON) scripts/logic_aggressor.py --json $(LOGIC_DIR)/sequencer_gates.json --gates $< \
+		--stdcell $(STDCELL_DIR) --pdk $(PDK_ROOT) --folder $(LOGIC_DIR)/aggressor \
+		--output benches/include/logic_aggressor.sp

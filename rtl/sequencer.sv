@@ -4,7 +4,8 @@
 // A saturating cycle counter restarts at every accepted STROBE, and each phase is decoded from the next
 // state into a register of its own, with the phases that hand a node over on opposite CLK edges.
 // In test mode the memory captured at the accepting STROBE holds the zero frame for three more STROBEs
-// while the other one tracks, and the step is captured at the fourth.
+// while the other one tracks, and the step is captured at the fourth. After RST_N a free-running startup
+// count holds the amplifiers in reset for one frame and then runs their servos' acquire phase.
 
 module sequencer (
   input  logic clk,
@@ -23,7 +24,8 @@ module sequencer (
   output logic b_old,
   output logic cds_rst,
   output logic test_sel,
-  output logic amp_rst
+  output logic amp_rst,
+  output logic acquire
 );
 
   localparam logic [6:0] LAST_CYCLE      = 7'd127;
@@ -37,10 +39,16 @@ module sequencer (
   // After release the old memory (A) starts at its own reset, as if at cycle 60 of a frame
   localparam logic [6:0] CYCLE_AFTER_RESET = 7'd60;
 
-  // One frame of amplifier reset lets bias and references settle with the inputs clamped
-  localparam logic [6:0] AMP_RESET_CYCLES = 7'd127;
+  // Startup count after release. amp_rst falls at count 128, one frame, and acquire follows half a period
+  // later for 6400 cycles (50 frames, 2 ms) whether STROBE comes or not.
+  // Every whole-channel bench runs through the acquire phase, which costs about 20 minutes of CPU at
+  // 0.6 s per simulated microsecond, so the count is a bench-time figure as well as a servo one.
+  localparam logic [12:0] AMP_RESET_END  = 13'd128;
+  localparam logic [12:0] ACQUIRE_CYCLES = 13'd6400;
+  localparam logic [12:0] ACQUIRE_END    = AMP_RESET_END + ACQUIRE_CYCLES;
 
-  // STROBEs with amp_rst low that must pass before TEST_EN is accepted. After a sequence the count
+  // STROBEs after the acquire phase that must pass before TEST_EN is accepted. The first one counts only
+  // if acquire fell before it, so one whole frame runs after the acquire phase. After a sequence the count
   // starts at the STROBE after the result frame, so Ctest sits on VREF for four frames or more.
   localparam logic [2:0] HOLDOFF_AFTER_RESET = 3'd1;
   localparam logic [2:0] HOLDOFF_AFTER_TEST  = 3'd3;
@@ -61,10 +69,14 @@ module sequencer (
   logic       testing, testing_next;
   logic [2:0] test_frame, test_frame_next;
   logic [2:0] holdoff, holdoff_next;
-  logic [6:0] settle_count;
+  logic [12:0] startup_count, startup_count_next;
+  logic       acquired;
   logic       accept;
   logic       holding, holding_next;
   logic       read_next;
+
+  assign acquired           = (startup_count == ACQUIRE_END);
+  assign startup_count_next = acquired ? startup_count : startup_count + 13'd1;
 
   always_comb begin
     accept          = strobe && (cycle >= EARLIEST_STROBE - 7'd1);
@@ -86,7 +98,7 @@ module sequencer (
       end else if (holdoff == 3'd0 && test_en) begin
         testing_next    = 1'b1;
         test_frame_next = 3'd0;
-      end else if (holdoff != 3'd0 && !amp_rst) begin
+      end else if (holdoff != 3'd0 && acquired) begin
         holdoff_next = holdoff - 3'd1;
       end
 
@@ -118,11 +130,11 @@ module sequencer (
   // Amplifier reset after release
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
-      settle_count <= 7'd0;
-      amp_rst      <= 1'b1;
+      startup_count <= 13'd0;
+      amp_rst       <= 1'b1;
     end else begin
-      if (settle_count != AMP_RESET_CYCLES) settle_count <= settle_count + 7'd1;
-      amp_rst <= (settle_count != AMP_RESET_CYCLES);
+      startup_count <= startup_count_next;
+      amp_rst       <= (startup_count_next < AMP_RESET_END);
     end
 
   // Rising-edge phases
@@ -164,5 +176,10 @@ module sequencer (
       b_rst   <= !b_is_new && !holding && (cycle == RESET_START || cycle == RESET_START + 7'd1);
       cds_rst <= holding || cycle < READ_START - 7'd1 || cycle > READ_END;
     end
+
+  // Servo acquire phase, taking over from amp_rst half a period after it falls
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) acquire <= 1'b0;
+    else        acquire <= (startup_count >= AMP_RESET_END && startup_count < ACQUIRE_END);
 
 endmodule

@@ -6,13 +6,17 @@ module tb_sequencer;
   localparam realtime PERIOD    = 312.5;
   localparam realtime HALF      = PERIOD / 2.0;
   localparam realtime TOLERANCE = 0.001;
-  localparam int      OUTPUTS   = 13;
+  localparam int      OUTPUTS   = 14;
+
+  // Startup edges after release: amp_rst falls on edge 128, acquire half a period after edge 6528
+  localparam int AMP_RESET_END = 128;
+  localparam int ACQUIRE_END   = AMP_RESET_END + 6400;
 
   // Output bit positions
   localparam int A_BOT = 0, A_TRACK = 1, A_RST = 2, A_NEW = 3, A_OLD = 4;
   localparam int B_BOT = 5;
   localparam int BOT = 0, TRACK = 1, RST = 2, NEW = 3, OLD = 4;
-  localparam int CDS_RST = 10, TEST_SEL = 11, AMP_RST = 12;
+  localparam int CDS_RST = 10, TEST_SEL = 11, AMP_RST = 12, ACQUIRE = 13;
 
   logic clk = 1'b0;
   logic strobe = 1'b0;
@@ -21,12 +25,12 @@ module tb_sequencer;
 
   logic a_bot, a_track, a_rst, a_new, a_old;
   logic b_bot, b_track, b_rst, b_new, b_old;
-  logic cds_rst, test_sel, amp_rst;
+  logic cds_rst, test_sel, amp_rst, acquire;
   logic [OUTPUTS-1:0] outs;
 
   sequencer dut (.*);
 
-  assign outs = {amp_rst, test_sel, cds_rst, b_old, b_new, b_rst, b_track, b_bot,
+  assign outs = {acquire, amp_rst, test_sel, cds_rst, b_old, b_new, b_rst, b_track, b_bot,
                  a_old, a_new, a_rst, a_track, a_bot};
 
   always #(HALF) clk = ~clk;
@@ -37,6 +41,7 @@ module tb_sequencer;
   realtime last_rise [OUTPUTS];
   realtime last_fall [OUTPUTS];
   realtime last_change [OUTPUTS];
+  int      rises [OUTPUTS];
   realtime rising_time, falling_time;
   logic [OUTPUTS-1:0] previous;
   logic [OUTPUTS-1:0] ever_unknown = '0;
@@ -53,9 +58,9 @@ module tb_sequencer;
 
   initial begin
     names = '{"a_bot", "a_track", "a_rst", "a_new", "a_old", "b_bot", "b_track", "b_rst", "b_new",
-              "b_old", "cds_rst", "test_sel", "amp_rst"};
+              "b_old", "cds_rst", "test_sel", "amp_rst", "acquire"};
     for (int i = 0; i < OUTPUTS; i++) begin
-      falling_edge_output[i] = (i == A_RST || i == A_RST + 5 || i == CDS_RST);
+      falling_edge_output[i] = (i == A_RST || i == A_RST + 5 || i == CDS_RST || i == ACQUIRE);
       last_rise[i]   = -1.0e9;
       last_fall[i]   = -1.0e9;
       last_change[i] = -1.0e9;
@@ -76,6 +81,7 @@ module tb_sequencer;
     end
     add_pair(A_NEW, B_BOT + NEW);
     add_pair(A_OLD, B_BOT + OLD);
+    add_pair(AMP_RST, ACQUIRE);
   end
 
   function automatic void add_pair(input int first, input int second);
@@ -115,6 +121,7 @@ module tb_sequencer;
   int      model_active_edges;
   realtime model_frame_time;
   realtime model_release_time;
+  int      model_release_edge;
   int      model_frame_edge;
   logic [OUTPUTS-1:0] expected;
 
@@ -174,6 +181,7 @@ module tb_sequencer;
     expected[x + RST] = 0;
     expected[y + RST] = !model_holding() && (k == 60 || k == 61);
     expected[CDS_RST] = model_holding() || !(k >= 1 && k <= 59);
+    expected[ACQUIRE] = model_active_edges >= AMP_RESET_END && model_active_edges < ACQUIRE_END;
   endtask
 
   always @(negedge rst_n) begin
@@ -182,7 +190,7 @@ module tb_sequencer;
   end
 
   always @(posedge clk) begin
-    bit accepted, swap, amp_was_low;
+    bit accepted, swap, acquire_done;
     model_edge++;
     if (!rst_n) begin
       model_reset();
@@ -191,10 +199,11 @@ module tb_sequencer;
       model_run = (model_sync == 2);
       if (model_run) begin
         model_release_time = $realtime;
+        model_release_edge = model_edge;
         model_frame_edge   = model_edge - 60;
       end
     end else begin
-      amp_was_low = (model_active_edges >= 128);
+      acquire_done = (model_active_edges >= ACQUIRE_END);
       model_active_edges++;
       accepted = strobe && (model_cycle + 1 >= 120);
       if (accepted) begin
@@ -208,7 +217,7 @@ module tb_sequencer;
             model_strobes_needed = 4;
           end
         end else begin
-          if (amp_was_low) model_strobes_after++;
+          if (acquire_done) model_strobes_after++;
           if (test_en && model_strobes_after >= model_strobes_needed) begin
             model_testing    = 1;
             model_test_frame = 0;
@@ -290,6 +299,7 @@ module tb_sequencer;
       end
       if (outs[i] !== previous[i]) begin
         last_change[i] = now;
+        if (outs[i] === 1'b1) rises[i]++;
         if (outs[i] === 1'b1) last_rise[i] = now;
         if (outs[i] === 1'b0) last_fall[i] = now;
       end
@@ -423,9 +433,37 @@ module tb_sequencer;
     check_time(last_rise[TEST_SEL], t0 + 2 * PERIOD, "test_sel rose again");
   endtask
 
+  // Acquire phase of the last release
+  function automatic int acquire_end_edge();
+    return model_release_edge + ACQUIRE_END;
+  endfunction
+
+  task automatic strobe_on_edge(input int target_edge);
+    strobe_at(target_edge - model_frame_edge);
+  endtask
+
+  // Frames at 128 cycles until one or two are left in the acquire phase, each refusing TEST_EN
+  task automatic frames_through_acquire();
+    bit captured;
+    while (model_frame_edge + 256 < acquire_end_edge()) begin
+      normal_frame(captured);
+      if (model_active_edges > AMP_RESET_END)
+        check(acquire == 1, "acquire low inside the acquire phase");
+      check(!model_testing && test_sel == 0, "TEST_EN accepted during the acquire phase");
+    end
+  endtask
+
+  task automatic check_acquire_times(input int rises_before);
+    check_time(last_rise[ACQUIRE], model_release_time + (AMP_RESET_END + 0.5) * PERIOD, "acquire rose");
+    check_time(last_fall[ACQUIRE], model_release_time + (ACQUIRE_END + 0.5) * PERIOD, "acquire fell");
+    check(rises[ACQUIRE] - rises_before == 1, "acquire rose more than once after a release");
+    check(acquire == 0 && amp_rst == 0, "acquire or amp_rst high after the acquire phase");
+  endtask
+
   // Cases
   initial begin
     bit captured, first;
+    int rises_before;
     realtime t0;
     string dump_file;
 
@@ -452,9 +490,10 @@ module tb_sequencer;
     cycles(3);
     check(a_track && a_bot && !a_rst, "memory A not tracking after its reset");
     cycles(100);
-    check(amp_rst == 1, "amp_rst released early");
+    check(amp_rst == 1 && acquire == 0, "amp_rst released early");
     cycles(40);
     check(amp_rst == 0, "amp_rst not released one frame after reset");
+    check(acquire == 1, "acquire phase not started after amp_rst");
     check_time(last_fall[AMP_RST], model_release_time + 128 * PERIOD, "amp_rst fell");
     end_case();
 
@@ -518,16 +557,23 @@ module tb_sequencer;
     check_frame(t0, captured);
     end_case();
 
-    begin_case("TEST_EN before one full frame");
+    // The frames above ran inside the acquire phase of the first release
+    begin_case("acquire phase after reset");
     test_en = 1'b1;
-    pulse_reset();
-    for (int frame = 0; frame < 2; frame++) begin
-      strobe_at(128);
-      cycles(70);
-      check(!model_testing && test_sel == 0, "TEST_EN accepted too early");
-    end
-    check(amp_rst == 0, "amp_rst still high");
-    check(last_fall[AMP_RST] < model_frame_time, "the frame did not start after amp_rst fell");
+    check(rises[ACQUIRE] == 1, "acquire rose more than once");
+    check_time(last_rise[ACQUIRE], model_release_time + (AMP_RESET_END + 0.5) * PERIOD, "acquire rose");
+    frames_through_acquire();
+    check(acquire == 1, "acquire phase ended early");
+    end_case();
+
+    // STROBE on the last edge of the acquire phase, then one on the next frame, both refused
+    begin_case("TEST_EN at the end of the acquire phase");
+    strobe_on_edge(acquire_end_edge());
+    check(!model_testing && test_sel == 0, "TEST_EN accepted on the last edge of the acquire phase");
+    cycles(2);
+    check_acquire_times(0);
+    normal_frame(captured);
+    check(!model_testing && test_sel == 0, "TEST_EN accepted in the frame after the acquire phase");
     end_case();
 
     begin_case("test sequence, zero frame in the first parity");
@@ -563,9 +609,30 @@ module tb_sequencer;
     cycles(30);
     pulse_reset();
     cycles(5);
-    check(test_sel == 0 && amp_rst == 1, "reset did not end the test sequence");
+    check(test_sel == 0 && amp_rst == 1 && acquire == 0, "reset did not end the test sequence");
     test_en = 1'b0;
     for (int frame = 0; frame < 3; frame++) normal_frame(captured);
+    check(acquire == 1, "acquire phase not started again");
+    end_case();
+
+    // RST_N inside the acquire phase clears it at once and starts a whole one after release
+    begin_case("RST_N during the acquire phase");
+    test_en = 1'b1;
+    @(posedge clk) #40 rst_n = 1'b0;
+    #1 check(acquire == 0 && amp_rst == 1, "RST_N did not end the acquire phase");
+    cycles(3);
+    #100 rst_n = 1'b1;
+    cycles(3);
+    rises_before = rises[ACQUIRE];
+    frames_through_acquire();
+    end_case();
+
+    // STROBE on the first edge after acquire fell refused, the one a frame later accepted
+    begin_case("TEST_EN one frame after the acquire phase");
+    strobe_on_edge(acquire_end_edge() + 1);
+    check(!model_testing && test_sel == 0, "TEST_EN accepted just after the acquire phase");
+    check_acquire_times(rises_before);
+    test_sequence(!model_x_is_b, 1'b0);
     end_case();
 
     $display("unknown_outputs = %0d", $countones(ever_unknown));
