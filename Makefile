@@ -9,6 +9,8 @@ SIGNOFF_RUNS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 all: rtl-sim gates benches/loops.sp
 
 include mk/logic.mk
+include mk/model.mk
+include mk/flow.mk
 
 benches/loops.sp: scripts/loops_deck.py cells/preamp.sp cells/second_stage.sp cells/sample_hold_cds.sp \
 		cells/pseudo_resistor.sp

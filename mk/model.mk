@@ -1,0 +1,28 @@
+# Real-number model: the sequencer's bench around it, and its include from block simulations
+
+MODEL_DIR := build/model
+MODEL_SOURCES := model/channel_model.sv model/channel_params.svh
+
+.PHONY: model-bench model-params
+
+# Prints failures = N; a bench that stops early prints nothing, which signoff takes as a failure
+model-bench: $(MODEL_DIR)/tb_channel_model.vvp
+	@$(VVP) -n $< > $(MODEL_DIR)/tb_channel_model.log; status=$$?; \
+		grep '^FAIL' $(MODEL_DIR)/tb_channel_model.log; \
+		grep '^failures = ' $(MODEL_DIR)/tb_channel_model.log || status=1; exit $$status
+
+$(MODEL_DIR):
+	mkdir -p $@
+
+$(MODEL_DIR)/tb_channel_model.vvp: $(SEQUENCER_RTL) $(MODEL_SOURCES) tests/rtl/tb_channel_model.sv | $(MODEL_DIR)
+	$(IVERILOG) -g2012 -I model -o $@ $(SEQUENCER_RTL) model/channel_model.sv tests/rtl/tb_channel_model.sv
+
+# The committed include comes from the model bench's block simulations at the typical corner
+model-params:
+	signoff sim signoff/merframe.toml model --corner tt --samples 0
+	cp build/signoff/merframe.sim.model/spec/model/tt/channel_params.svh model/channel_params.svh
+
+# Datasheet curves from the newest typical-corner runs under build/signoff
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/plots.py --build build/signoff --output doc/plots
