@@ -40,6 +40,9 @@ xcore out2 out outref vref ib_cds
 + 0 high 0 high 0 high 0 high 0 high
 + high 0 vdd 0 sample_hold_cds
 
+* probe on OUT2
+cprobe out2 0 1p
+
 * operating-point aid
 * ngspice cannot converge on nodes held only by the pseudo-resistors (tens of TOhm at typical and slow). Each
 * pseudo-resistor node is tied to one end through 1e20 H, which fixes the operating point that a reset leaves

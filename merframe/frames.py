@@ -14,6 +14,12 @@ VALID_FROM_CYCLE = 16
 VALID_TO_CYCLE = 56
 SETTLE_FRAMES = 3
 MEASURED_FRAMES = 16
+TONE_HZ = 1e3
+
+# The full-scale bench has 8 frames of its own, of which two let the tone's start settle
+FULLSCALE_HZ = 9.5e3
+FULLSCALE_SETTLE = 2
+FULLSCALE_FRAMES = 6
 
 
 def falling_edges(time, signal, threshold):
@@ -78,6 +84,19 @@ def tone_response(time, pins, captures, held, frame_period, frequency):
     return abs(response), math.degrees(math.atan2(response.imag, response.real))
 
 
+def fullscale_swings(time, difference, swing2, captures, frame_period):
+    """Extremes of OUT2 about VREF over the full-scale frames, and of OUT about OUTREF in their valid windows."""
+    cycle = frame_period / CYCLES_PER_FRAME
+    span = (time >= captures[0] - frame_period) & (time <= captures[-1] + VALID_TO_CYCLE * cycle)
+    valid = np.zeros_like(time, dtype=bool)
+    for capture in captures:
+        valid |= (time >= capture + VALID_FROM_CYCLE * cycle) & (time <= capture + VALID_TO_CYCLE * cycle)
+    if not np.any(span) or not np.any(valid):
+        raise MeasurementError("no samples in the full-scale frames")
+    return (float(swing2[span].max()), float(swing2[span].min()),
+            float(difference[valid].max()), float(difference[valid].min()))
+
+
 def frame_gain(time, difference, pins, bottom_a, bottom_b, frequency, settle_frames, frames, threshold):
     captures, frame_period, held = measured_frames(time, difference, bottom_a, bottom_b, settle_frames, frames,
                                                    threshold)
@@ -85,29 +104,52 @@ def frame_gain(time, difference, pins, bottom_a, bottom_b, frequency, settle_fra
     return gain, phase, frame_period
 
 
+def read_record(folder, name):
+    table = read_table(folder / name, ["time", "difference", "pins", "bottom_a", "bottom_b", "supply", "swing2",
+                                       "acquire"])
+    threshold = float(np.median(table["supply"])) / 2
+    if np.any(table["acquire"] > threshold):
+        raise MeasurementError("the acquire phase is still running in the measured frames")
+    return table, threshold
+
+
+def tone_gain(folder):
+    table, threshold = read_record(folder, "frames.dat")
+    captures, frame_period, held = measured_frames(table["time"], table["difference"], table["bottom_a"],
+                                                   table["bottom_b"], SETTLE_FRAMES, MEASURED_FRAMES, threshold)
+    gain, phase = tone_response(table["time"], table["pins"], captures, held, frame_period, TONE_HZ)
+    # A reversed difference (old minus new) shows as a phase near 180 degrees.
+    if abs(phase) > 90:
+        raise MeasurementError(f"frame difference has the wrong sign (phase {phase:.1f} deg)")
+    lines = [f"difference_{number:02d}_mv = {1000 * value:.4f}" for number, value in enumerate(held, 1)]
+    lines += [f"gain_db = {20 * math.log10(gain):.4f}", f"phase_deg = {phase:.3f}",
+              f"frame_us = {frame_period * 1e6:.4f}"]
+    return lines
+
+
+def fullscale(folder):
+    table, threshold = read_record(folder, "fullscale.dat")
+    captures, frame_period, held = measured_frames(table["time"], table["difference"], table["bottom_a"],
+                                                   table["bottom_b"], FULLSCALE_SETTLE, FULLSCALE_FRAMES, threshold)
+    gain, _ = tone_response(table["time"], table["pins"], captures, held, frame_period, FULLSCALE_HZ)
+    swings = fullscale_swings(table["time"], table["difference"], table["swing2"], captures, frame_period)
+    lines = [f"gain_db = {20 * math.log10(gain):.4f}"]
+    lines += [f"{name}_v = {value:.5f}" for name, value in zip(["out2_max", "out2_min", "out_max", "out_min"],
+                                                               swings)]
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    measure = fullscale if "--fullscale" in argv else tone_gain
+    folders = [argument for argument in argv if argument != "--fullscale"]
+    folder = Path(folders[0] if folders else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        table = read_table(folder / "frames.dat", ["time", "difference", "pins", "bottom_a", "bottom_b", "supply"])
-        captures, frame_period, held = measured_frames(
-            table["time"], table["difference"], table["bottom_a"], table["bottom_b"],
-            settle_frames=SETTLE_FRAMES, frames=MEASURED_FRAMES, threshold=float(np.median(table["supply"])) / 2)
-        gain, phase = tone_response(table["time"], table["pins"], captures, held, frame_period, frequency=1e3)
+        lines = measure(folder)
     except MeasurementError as error:
         print(f"frames: {error}", file=sys.stderr)
         return 1
-
-    # A reversed difference (old minus new) shows as a phase near 180 degrees.
-    if abs(phase) > 90:
-        print(f"frames: frame difference has the wrong sign (phase {phase:.1f} deg)", file=sys.stderr)
-        return 1
-
-    for number, value in enumerate(held, 1):
-        print(f"difference_{number:02d}_mv = {1000 * value:.4f}")
-    print(f"gain_db = {20 * math.log10(gain):.4f}")
-    print(f"phase_deg = {phase:.3f}")
-    print(f"frame_us = {frame_period * 1e6:.4f}")
+    print("\n".join(lines))
     return 0
 
 

@@ -65,11 +65,13 @@ def test_too_few_frames_fails():
         measure(channel_record(500.0, frames=10))
 
 
-def write_table(path, record, vdd=1.2, garble=False):
+def write_table(path, record, vdd=1.2, garble=False, acquire=0.0):
     time, difference, pins, bottom_a, bottom_b = record
-    lines = ["time difference pins bottom_a bottom_b supply"]
-    for row in zip(time, difference, pins, bottom_a, bottom_b):
-        lines.append(" ".join(f"{value:.9e}" for value in row) + f" {vdd:.3f}")
+    swing2 = 100 * pins
+    lines = ["time difference pins bottom_a bottom_b supply swing2 acquire"]
+    for row in zip(time, difference, pins, bottom_a, bottom_b, np.full_like(time, vdd), swing2,
+                   np.full_like(time, acquire)):
+        lines.append(" ".join(f"{value:.9e}" for value in row))
     if garble:
         lines[len(lines) // 2] = "1.0e-5 nan? 3"
     path.write_text("\n".join(lines) + "\n")
@@ -78,8 +80,40 @@ def write_table(path, record, vdd=1.2, garble=False):
 def test_main_prints_gain(tmp_path, capsys):
     write_table(tmp_path / "frames.dat", channel_record(500.0))
     assert main([str(tmp_path)]) == 0
-    output = capsys.readouterr().out
-    assert "gain_db = 53.97" in output
+    assert "gain_db = 53.97" in capsys.readouterr().out
+
+
+def fullscale_record(gain=500.0):
+    return channel_record(gain, frames=8, frequency=9.5e3)
+
+
+def test_fullscale_gain_and_swings(tmp_path, capsys):
+    write_table(tmp_path / "fullscale.dat", fullscale_record())
+    assert main([str(tmp_path), "--fullscale"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(53.98, abs=0.02)
+    # OUT2 follows 100 times the pins here, so its extremes are near +-50 mV
+    assert float(figures["out2_max_v"]) == pytest.approx(0.05, abs=2e-3)
+    assert float(figures["out2_min_v"]) == pytest.approx(-0.05, abs=2e-3)
+    # a 9.5 kHz tone at 25 kframe/s gives frame differences up to 2 sin(0.38 pi) = 1.86 times its amplitude
+    assert 0.15 < float(figures["out_max_v"]) <= 0.4651
+    assert -0.4651 <= float(figures["out_min_v"]) < -0.15
+
+
+def test_fullscale_sees_half_the_gain(tmp_path, capsys):
+    write_table(tmp_path / "fullscale.dat", fullscale_record(250.0))
+    assert main(["--fullscale", str(tmp_path)]) == 0
+    assert "gain_db = 47.9" in capsys.readouterr().out
+
+
+def test_fullscale_needs_its_own_record(tmp_path):
+    write_table(tmp_path / "frames.dat", fullscale_record())
+    assert main([str(tmp_path), "--fullscale"]) == 1
+
+
+def test_main_refuses_a_running_acquire_phase(tmp_path):
+    write_table(tmp_path / "frames.dat", channel_record(500.0), acquire=1.2)
+    assert main([str(tmp_path)]) == 1
 
 
 def test_main_refuses_reversed_sign(tmp_path):

@@ -1,6 +1,9 @@
 * Supply, electrodes, logic inputs and the sequencer of the whole-channel benches
 * The deck that includes this sets period, strobe_at, test_en_level and release_at.
 
+* the sequencer's acquire phase in CLK periods; the decks time STROBE and the tones after it
+.param acquire_cycles=6400
+
 * supply
 vsupply supply 0 {vdd}
 rsupply supply supply_l 1
@@ -28,4 +31,9 @@ vrst rst_source 0 pwl(0 0 {release_at} 0 {release_at + 1n} {vdd})
 rrst rst_source rst_n 100
 
 xsequencer clk strobe test_en rst_n a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old
-+ cds_rst test_sel amp_rst vdd vss sequencer_cosim
++ cds_rst test_sel amp_rst acquire vdd vss sequencer_cosim
+
+* pin loads: the array's column lines on OUT and OUTREF, a probe on OUT2
+cload_out out vss 2p
+cload_outref outref vss 2p
+cload_out2 out2 vss 1p
