@@ -11,6 +11,7 @@ all: rtl-sim gates benches/loops.sp
 include mk/logic.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/crossings.mk
 
 benches/loops.sp: scripts/loops_deck.py cells/preamp.sp cells/second_stage.sp cells/sample_hold_cds.sp \
 		cells/pseudo_resistor.sp

@@ -157,6 +157,13 @@ def without_preamp(circuit, out1_level):
     return "\n".join(kept) + "\n"
 
 
+def has_acquire_mode(preamp_text):
+    subckt = re.search(r"^\.subckt\s+preamp\s+(.*)$", preamp_text, re.M)
+    if not subckt:
+        raise MeasurementError("no preamp subcircuit")
+    return "acquire" in subckt.group(1).split()
+
+
 def with_acquire(circuit):
     """The circuit with the preamplifier's acquire inputs swapped, so that its servos run in the acquire mode."""
     lines = circuit.splitlines()
@@ -180,7 +187,7 @@ def deck(title, circuit, probe, reference, folder, name):
     control = f"""
 .control
 set num_threads=1
-ac dec 40 0.01 1meg
+ac dec 40 1e-4 1meg
 let response = {probe}/({reference})
 let response_re = real(response)
 let response_im = imag(response)
@@ -226,9 +233,12 @@ def main(argv=None):
         frequency, preamp = simulate(deck("merframe model: preamplifier alone", circuit, "v(out1)",
                                           "v(in) - v(ref)", folder, "preamp_alone"))
         preamp_gain, preamp_fhp, preamp_flp = passband(frequency, preamp)
-        _, acquiring = simulate(deck("merframe model: preamplifier in the acquire mode", with_acquire(circuit),
-                                     "v(out1)", "v(in) - v(ref)", folder, "preamp_acquire"))
-        _, acquire_fhp, _ = passband(frequency, acquiring)
+        # an input stage without servos has no acquire mode, and its corner stays
+        acquire_fhp = preamp_fhp
+        if has_acquire_mode(preamp_text):
+            _, acquiring = simulate(deck("merframe model: preamplifier in the acquire mode", with_acquire(circuit),
+                                         "v(out1)", "v(in) - v(ref)", folder, "preamp_acquire"))
+            _, acquire_fhp, _ = passband(frequency, acquiring)
         _, stage2 = simulate(deck("merframe model: second stage alone", without_preamp(circuit, 0.33), "v(out2)",
                                   "v(out1)", folder, "stage2_alone"))
         stage2_gain, stage2_fhp, stage2_flp = passband(frequency, stage2)

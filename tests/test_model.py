@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from merframe.model import (ctest_over_cin, ktc_difference_vrms, memory_capacitance, passband, run_model_tone,
+from merframe.model import (ctest_over_cin, has_acquire_mode, ktc_difference_vrms, memory_capacitance, passband, run_model_tone,
                             tone_amplitude, with_acquire, without_preamp, write_parameters)
 from merframe.records import MeasurementError
 
@@ -103,3 +103,10 @@ def test_model_gain_on_a_tone(tmp_path):
     gain = run_model_tone(tmp_path, settle_ms=5.0, record_ms=3.0)
     # a low-pass corner at the tone takes 3 dB
     assert gain == pytest.approx(500 / math.sqrt(2), rel=0.01)
+
+
+def test_acquire_mode_only_with_acquire_ports():
+    assert has_acquire_mode(".subckt preamp in ref out1 amp_rst amp_rst_b acquire acquire_b vdd vss\n")
+    assert not has_acquire_mode(".subckt preamp in ref out1 amp_rst amp_rst_b vdd vss\n")
+    with pytest.raises(MeasurementError):
+        has_acquire_mode(".subckt second_stage in out2 vdd vss\n")
