@@ -6,12 +6,13 @@ SIGNOFF_RUNS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all unit test signoff channel clean
 
-all: rtl-sim gates benches/loops.sp
+all: rtl-sim gates benches/loops.sp layout
 
 include mk/logic.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 benches/loops.sp: scripts/loops_deck.py cells/preamp.sp cells/second_stage.sp cells/sample_hold_cds.sp \
 		cells/pseudo_resistor.sp

@@ -47,4 +47,13 @@ cwire_out2 out2 vss 30f
 cwire_vref vref vss 60f
 cwire_outref outref vss 40f
 cwire_out out vss 30f
+
+* The core's inner wires and plates sit here on its nodes, because LVS allows no ideal element in the drawn
+* cell. Each memory's Metal5 plate adds about 9 fF to the substrate.
+cwire_core_top_a xcore.top_a vss 3f
+cwire_core_top_b xcore.top_b vss 3f
+cwire_core_bot_a xcore.bot_a vss 10f
+cwire_core_bot_b xcore.bot_b vss 10f
+cwire_core_sum xcore.sum vss 2f
+cwire_core_inn xcore.inn vss 1f
 .ends channel

@@ -3,59 +3,67 @@
 + b_bot b_bot_b b_track b_track_b b_rst b_rst_b b_new b_new_b b_old b_old_b cds_rst cds_rst_b vdd vss
 
 * memory A
-xca1 bot_a top_a cap_cmim w=8.165u l=8.165u
-xca2 bot_a top_a cap_cmim w=8.165u l=8.165u
-xca3 bot_a top_a cap_cmim w=8.165u l=8.165u
+* Three 1/3 pF units make 1 pF, so that the switch charge and the plate parasitics on the floating read nodes
+* leave under 0.35 mV of a full-scale previous difference.
+xca1 top_a bot_a cap_cmim w=14.85u l=14.85u
+xca2 top_a bot_a cap_cmim w=14.85u l=14.85u
+xca3 top_a bot_a cap_cmim w=14.85u l=14.85u
 
 * top-plate T-switch
-xtrack_in_a_n in a_track mid_a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrack_in_a_p in a_track_b mid_a vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrack_top_a_n mid_a a_track top_a vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrack_top_a_p mid_a a_track_b top_a vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Half-micron gates settle the 1 pF memory within six cycles of tracking at ss, 1.08 V.
+xtrack_in_a_n in a_track mid_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrack_in_a_p in a_track_b mid_a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrack_top_a_n mid_a a_track top_a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrack_top_a_p mid_a a_track_b top_a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmid_a mid_a a_track_b vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bottom plate and reset
-xbot_a bot_a a_bot vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The bottom plates sample on OUTREF, not VREF. The new memory's bottom plate then joins sum without a step, and
+* its Metal5 plate parasitic adds no offset.
+xbot_a_n bot_a a_bot outref vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbot_a_p bot_a a_bot_b outref vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xrst_top_a top_a a_rst vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrst_bot_a bot_a a_rst vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrst_bot_a_n bot_a a_rst outref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrst_bot_a_p bot_a a_rst_b outref vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * read switches
-xnew_a_n top_a a_new out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnew_a_p top_a a_new_b out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The PMOS is narrower than the NMOS so that the charge the pair draws from sum when it closes nets to
-* about zero over the corners. What is left is still the largest systematic part of the offset.
-xold_a_n top_a a_old sum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xold_a_p top_a a_old_b sum vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* The old memory's bottom plate faces out and the new one's faces sum, and the top plates are joined.
+xold_a_n bot_a a_old out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xold_a_p bot_a a_old_b out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnew_a_n bot_a a_new sum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnew_a_p bot_a a_new_b sum vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * memory B
-xcb1 bot_b top_b cap_cmim w=8.165u l=8.165u
-xcb2 bot_b top_b cap_cmim w=8.165u l=8.165u
-xcb3 bot_b top_b cap_cmim w=8.165u l=8.165u
+xcb1 top_b bot_b cap_cmim w=14.85u l=14.85u
+xcb2 top_b bot_b cap_cmim w=14.85u l=14.85u
+xcb3 top_b bot_b cap_cmim w=14.85u l=14.85u
 
 * top-plate T-switch
-xtrack_in_b_n in b_track mid_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrack_in_b_p in b_track_b mid_b vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrack_top_b_n mid_b b_track top_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xtrack_top_b_p mid_b b_track_b top_b vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrack_in_b_n in b_track mid_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrack_in_b_p in b_track_b mid_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrack_top_b_n mid_b b_track top_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtrack_top_b_p mid_b b_track_b top_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmid_b mid_b b_track_b vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * bottom plate and reset
-xbot_b bot_b b_bot vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbot_b_n bot_b b_bot outref vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xbot_b_p bot_b b_bot_b outref vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xrst_top_b top_b b_rst vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrst_bot_b bot_b b_rst vref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrst_bot_b_n bot_b b_rst outref vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrst_bot_b_p bot_b b_rst_b outref vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * read switches
-xnew_b_n top_b b_new out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnew_b_p top_b b_new_b out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xold_b_n top_b b_old sum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xold_b_p top_b b_old_b sum vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xold_b_n bot_b b_old out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xold_b_p bot_b b_old_b out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnew_b_n bot_b b_new sum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnew_b_p bot_b b_new_b sum vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* bottom-plate join
-* Two gates in parallel so that the join is closed in either read polarity without decoding the phases.
-xjoin_a_n bot_a a_new bot_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xjoin_a_p bot_a a_new_b bot_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xjoin_b_n bot_a b_new bot_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xjoin_b_p bot_a b_new_b bot_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* top-plate join
+* Two gates in parallel close the join in either read polarity without decoding the phases.
+xjoin_a_n top_a a_new top_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xjoin_a_p top_a a_new_b top_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xjoin_b_n top_a b_new top_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xjoin_b_p top_a b_new_b top_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * CDS amplifier
 xota outref inn out ib vdd vss ota_folded_cascode
@@ -88,19 +96,4 @@ xdummy_inn_n inn cds_rst_late_b inn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0
 xdummy_inn_p inn cds_rst inn vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdummy_sum_n sum cds_rst_late_b sum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdummy_sum_p sum cds_rst sum vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-cwire_late cds_rst_late_b vss 1f
-
-* wire and plate estimates
-* The memories' Metal5 plates (MINUS) face the top nodes, about 0.9 fF each unit to the substrate. The TopMetal1
-* plates (PLUS) face the floating join, and sum and the join carry only their switches and short wires.
-cwire_in in vss 6f
-cwire_top_a top_a vss 3f
-cwire_top_b top_b vss 3f
-cwire_bot_a bot_a vss 1.5f
-cwire_bot_b bot_b vss 1.5f
-cwire_sum sum vss 2f
-cwire_inn inn vss 1f
-cwire_out out vss 6f
-cwire_outref outref vss 4f
-cwire_vref vref vss 6f
 .ends sample_hold_cds

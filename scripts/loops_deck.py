@@ -13,7 +13,7 @@ PROBES = [
     ("preamp", r"^xota pos neg out1 ", "neg", []),
     ("second_stage", r"^xota vref neg out2 ", "neg", []),
     ("sample_hold_cds", r"^xota outref inn out ", "inn",
-     ["rdc_sum sum outref 1e10", "rdc_bottom bot_a outref 1e10", "rdc_inn inn out 1e10"]),
+     ["rdc_sum sum outref 1e10", "rdc_top top_a outref 1e10", "rdc_inn inn out 1e10"]),
 ]
 
 PHASES = ("a_bot a_bot_b a_track a_track_b a_rst a_rst_b a_new a_new_b a_old a_old_b "
@@ -104,6 +104,7 @@ def deck(cells, nodes):
             *phases(prefix, track_high),
             f"xcore_{prefix} out2_{prefix} out_{prefix} outref_{prefix} vref_{prefix} ib_cds_{prefix} {pins(prefix)} "
             f"vdd_{prefix} 0 sample_hold_cds",
+            f"cprobe_{prefix} out2_{prefix} 0 1p",
             f"lhold_{prefix}_top_b xcore_{prefix}.top_b vref_{prefix} 1e20",
             f"lhold_{prefix}_bot_b xcore_{prefix}.bot_b vref_{prefix} 1e20",
             *hold_lines(prefix, f"xpreamp_{prefix}", [(n, f"{e}_{prefix}", p) for n, e, p in tied["preamp"]],
@@ -141,11 +142,11 @@ def deck(cells, nodes):
         *front("s"),
         *chain_lines("s", "preamp", "second_stage_probe"),
         "",
-        "* CDS loop in a read, A new and B old, with 0.5 pF on OUT",
+        "* CDS loop in a read, A new and B old, with the 2 pF column line on OUT",
         *front("c"),
         *phases("c", read_high),
         f"xcore_c vref_c out_c outref_c vref_c ib_cds_c {pins('c')} vdd_c 0 sample_hold_cds_probe",
-        "cload_c out_c 0 0.5p",
+        "cload_c out_c 0 2p",
         "",
         ".control",
         "set num_threads=1",
