@@ -7,7 +7,10 @@ concrete cases by hand and reported faults that they could show. A second readin
 plan were reviewed the same way, which gave cases 17 to 21. The first circuits also showed that the thin-oxide
 input pair's gate current had no DC path, so the plan gained a leakage servo on each summing node and was
 reviewed once more. That review's findings are cases G1 to G7, as numbered in "Design review of the merframe
-plan", section "Review of the change for gate tunnelling".
+plan", section "Review of the change for gate tunnelling". The core's read then changed (bottom plates
+switched and top plates joined, 1 pF memories, bottom plates sampled on OUTREF; see the note on the read
+topology), and a reviewer who saw only the specification, the plan and that change worked it through by
+hand with three .op runs. Its findings are cases C1 to C8.
 Each row gives the failing case, its severity, what the design does about it and the run that covers it.
 
 .. list-table::
@@ -221,3 +224,58 @@ Each row gives the failing case, its severity, what the design does about it and
      - minor
      - A carryover budget of 0.1 % (0.35 mV) and an OUT range of ±0.35 V.
      - Row cds_offset. The offset bench's carryover case is not built yet, listed as pending.
+   * - C1
+     - At ff, 1.32 V and 70 C the change's own figures give a carry read of −0.91 mV against −0.27 mV of offset,
+       0.64 mV or 0.18 % of 0.35 V against the 0.1 % budget, and 0.5 + 3 × 0.35 + 0.64 = 2.19 mV against the
+       2 mV row. The slow corner was not reported.
+     - major
+     - The offset bench reads both polarities after a 0.36 V difference at every corner with 30 samples, and
+       the row takes the worst read. On the schematic the row holds at every corner (−1.02 mV worst, fast), but
+       carry_b still sits 0.6 to 0.7 mV from its offset at fast, over the 0.35 mV budget. The drawn core misses
+       the row (−5.6 mV at fast), listed as pending.
+     - Row cds_offset (schematic) and core_offset (extracted).
+   * - C2
+     - The carry reads also measure the offset at another common level. The on join NMOS (0.5/0.13 um, ff,
+       70 C) tunnels 37, 24, 7.4 and 0.9 pA into the joined top plates at 0.20, 0.27, 0.45 and 0.70 V, so at
+       0.20 V OUT ramps by −38 uV/us, −0.57 mV over the valid window, and the read reaches about −1.4 mV before
+       mismatch.
+     - major
+     - Not fixed yet. A smaller join device, or a dummy gate on sum, and an offset case at 0.20, 0.45 and
+       0.70 V with no previous difference are the next steps.
+     - Listed as pending (carryover).
+   * - C3
+     - The new memory's top T-switch opens onto a plate that floats in the read, so bottom-plate sampling no
+       longer rejects its charge, about 0.4 mV across the range by hand.
+     - moderate
+     - Not sized against it yet. The offset bench's range and carry reads see it.
+     - Row cds_offset.
+   * - C4
+     - A 1 pF memory on about 11.7 pF kicks OUT2 by 8.5 %, and 3.2 to 4.3 % is left after 20.6 us of tracking,
+       which lowers the frame gain by 0.28 to 0.38 dB.
+     - moderate
+     - Accepted within the frames row. The test-mode reference is taken through the frame path, so it sees
+       the same kick.
+     - Rows frames and test_gain with the 1 pF memories (frames 54.22 dB at tt).
+   * - C5
+     - On joining, the old memory's top plate moves from y to x, so the difference carries 1 + Cpt/C, +0.3 to
+       0.5 % of gain with 3 to 5 fF on the top plates.
+     - minor
+     - Accepted. The extracted core reads 2.5 % high on the range case, which the layout must bring down.
+     - Row core_offset's range reads; listed as pending with the layout.
+   * - C6
+     - The larger memory moves the low-pass corner from 8 to 7.5 kHz, 5.3 kHz at −30 %.
+     - minor
+     - Accepted.
+     - Row lpf at every corner and at the crossings.
+   * - C7
+     - Off transmission gates on the held memory's floating top plate carry about 6.4 pA at ff and 70 C, 1.1 mV
+       over a four-frame hold, 1.5 % of a 75 mV step.
+     - minor
+     - The held zero frame is the same in both tester runs, so the droop cancels in the two-level result.
+     - Row test_gain; the testmode bench prints the held memory's droop.
+   * - C8
+     - With sum at OUTREF (0.54 V) a PMOS input pair needs a long weak-inversion device and an uncascoded tail
+       at ss, 1.08 V and 0 C.
+     - minor
+     - The CDS amplifier's pair is wide (20u/1u) in weak inversion, with a single tail device.
+     - Row cds_offset at the slow corner.
