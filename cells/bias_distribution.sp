@@ -33,66 +33,8 @@ xrref5 r4 vss vss rppd w=0.5u l=162u
 * filters
 xfref1 vref_raw fref vss rhigh w=0.5u l=100u
 xfref2 fref vref vss rhigh w=0.5u l=100u
-xcvref1 vref vss cap_cmim w=8.165u l=8.165u
-xcvref2 vref vss cap_cmim w=8.165u l=8.165u
-xcvref3 vref vss cap_cmim w=8.165u l=8.165u
-xcvref4 vref vss cap_cmim w=8.165u l=8.165u
-xcvref5 vref vss cap_cmim w=8.165u l=8.165u
-xcvref6 vref vss cap_cmim w=8.165u l=8.165u
-xcvref7 vref vss cap_cmim w=8.165u l=8.165u
-xcvref8 vref vss cap_cmim w=8.165u l=8.165u
-xcvref9 vref vss cap_cmim w=8.165u l=8.165u
-xcvref10 vref vss cap_cmim w=8.165u l=8.165u
-xcvref11 vref vss cap_cmim w=8.165u l=8.165u
-xcvref12 vref vss cap_cmim w=8.165u l=8.165u
-xcvref13 vref vss cap_cmim w=8.165u l=8.165u
-xcvref14 vref vss cap_cmim w=8.165u l=8.165u
-xcvref15 vref vss cap_cmim w=8.165u l=8.165u
-xcvref16 vref vss cap_cmim w=8.165u l=8.165u
-xcvref17 vref vss cap_cmim w=8.165u l=8.165u
-xcvref18 vref vss cap_cmim w=8.165u l=8.165u
-xcvref19 vref vss cap_cmim w=8.165u l=8.165u
-xcvref20 vref vss cap_cmim w=8.165u l=8.165u
-xcvref21 vref vss cap_cmim w=8.165u l=8.165u
-xcvref22 vref vss cap_cmim w=8.165u l=8.165u
-xcvref23 vref vss cap_cmim w=8.165u l=8.165u
-xcvref24 vref vss cap_cmim w=8.165u l=8.165u
-xcvref25 vref vss cap_cmim w=8.165u l=8.165u
-xcvref26 vref vss cap_cmim w=8.165u l=8.165u
-xcvref27 vref vss cap_cmim w=8.165u l=8.165u
-xcvref28 vref vss cap_cmim w=8.165u l=8.165u
-xcvref29 vref vss cap_cmim w=8.165u l=8.165u
-xcvref30 vref vss cap_cmim w=8.165u l=8.165u
+xcvref vref vss cap_cmim w=44.72u l=44.72u
 xfout1 outref_raw fout vss rhigh w=0.5u l=100u
 xfout2 fout outref vss rhigh w=0.5u l=100u
-xcoutref1 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref2 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref3 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref4 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref5 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref6 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref7 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref8 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref9 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref10 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref11 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref12 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref13 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref14 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref15 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref16 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref17 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref18 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref19 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref20 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref21 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref22 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref23 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref24 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref25 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref26 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref27 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref28 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref29 outref vss cap_cmim w=8.165u l=8.165u
-xcoutref30 outref vss cap_cmim w=8.165u l=8.165u
+xcoutref outref vss cap_cmim w=44.72u l=44.72u
 .ends bias_distribution
