@@ -1,0 +1,93 @@
+# merframe datasheet
+
+merframe is one recording channel for a neural-interface array in IHP SG13G2. It amplifies the
+difference between a recording electrode (IN) and a reference electrode (REF) by 54 dB, samples the result
+on a global STROBE at 25 kframe/s, and outputs the difference between the last two frames as OUT − OUTREF.
+Every channel of an array captures on the same CLK edge, so the frames line up across the array. A test
+mode lets a production tester read the gain with two DC levels on TEST_IN instead of a microvolt source.
+
+The channel runs from one 1.08 to 1.32 V supply, shared with the sequencer's logic, over 0 to 70 C.
+
+## Block diagram
+
+```
+ IN  ──[electrode]──┬─Cin─┐                                                 ┌──── sample_hold_cds ────┐
+                    │     ├─ preamp ── OUT1 ─Cin2─ second_stage ── OUT2 ────┤ memory A ─┐             │
+ REF ──[electrode]──┴─Cin─┘  (40 dB)              (14 dB, low-pass)         │ memory B ─┴─ CDS ── OUT │
+ TEST_IN ── T-switch ── Ctest ─┘                                            └─────────────────────────┘
+ IBIAS ── bias_distribution ── bias, VREF, OUTREF        CLK, STROBE, TEST_EN, RST_N ── sequencer ── phases
+```
+
+The preamplifier is a PMOS-input telescopic cascode OTA with 11.2 pF input capacitors on each side and
+0.1 pF of feedback, built from one 0.1 pF MIM unit, and stacked MOS pseudo-resistors across the feedback
+capacitors set its high-pass corner. The second stage is the same OTA with a small strong-inversion pair,
+and its starved bias sets the low-pass corner. Two 1 pF memories sample OUT2 with bottom-plate switches,
+and a folded-cascode CDS amplifier reads them in series so that OUT − OUTREF is the new frame less the old
+one, with the amplifier's offset stored during its reset.
+
+The thin-oxide input pair passes tens to hundreds of pA of gate tunnelling current into the summing nodes,
+which only the pseudo-resistors can carry. The summing nodes therefore drift after amp_rst falls, and this
+input stage does not reach a steady state (see the results). A leakage servo on each summing node, which
+the sequencer's acquire phase already serves, is the planned fix and is not in this version.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| IN, REF | analog in | AC coupled | recording and reference electrodes |
+| TEST_IN | analog in | VREF ± 40 mV from the tester | level coupled through Ctest in test mode |
+| IBIAS | current in | 1 uA into the pin | the only bias reference |
+| OUT2 | analog out | VREF ± 0.25 V | second-stage output, for probing |
+| OUT, OUTREF | analog out | OUT − OUTREF within ±0.35 V | frame difference, valid in cycles 12 to 59 |
+| CLK | digital in | 3.2 MHz | frame clock |
+| STROBE | digital in | one CLK period every 128, changed on the falling CLK edge | global capture |
+| TEST_EN | digital in | sampled with STROBE | starts a test sequence |
+| RST_N | digital in | asserted asynchronously, released synchronously | puts every switch in its reset state |
+| VDD, VSS | supply | 1.08 to 1.32 V | shared with the sequencer |
+
+OUT and OUTREF can drive a 2 pF column line each. OUT2 can drive a 1 pF probe.
+
+## Frame timing
+
+A frame is 128 CLK periods (40 us). The rising CLK edge that registers STROBE is cycle 0 in every channel.
+Memories X and Y swap roles every frame.
+
+```
+cycle        0   1   2       6          12                          59  60  62                      127
+CLK         _|‾|_|‾|_|‾|_ ... _|‾|_ ... _|‾|_ ...                ... |‾|_|‾|_|‾|_ ...            ... |‾|_
+STROBE    ‾‾‾|___________________________________________________________________________________|‾‾‾|
+X bottom  ‾‾‾|________________________________________________________________________ (holds)
+X top     ‾‾‾‾‾‾‾|____________________________________________________________________ (holds)
+Y bottom  _______________________________________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ (tracks)
+CDS reset ‾‾‾‾‾‾‾‾‾‾|________________________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+OUT                 <  settling  >< valid: new frame − old frame (15 us) >
+```
+
+A STROBE is accepted from cycle 120 on; an earlier one is ignored. Without a STROBE the frame stops at
+cycle 127 with X holding and Y tracking until one comes.
+
+After RST_N is released the amplifiers stay in reset for one frame. The sequencer then raises its acquire
+output for 50 frames (2 ms), whether or not STROBE comes, for the summing nodes' servos to settle with a
+fast corner. TEST_EN is accepted only after the acquire phase and one more full frame.
+
+## Test procedure
+
+The test mode couples a tester step from TEST_IN through Ctest (one capacitor unit) into the preamplifier's
+input, so that the step at the input is Ctest/Cin = 1/112 of the TEST_IN step.
+
+1. Hold RST_N low and read OUT2, which sits at VREF plus the second stage's offset. Set TEST_IN to that
+   reading plus 30 mV.
+2. Release RST_N and run CLK and STROBE for at least 52 frames (the reset frame, the acquire phase and one
+   normal frame).
+3. Raise TEST_EN before a STROBE. At that STROBE the sequencer captures a zero frame in one memory, switches
+   Ctest's far plate from VREF to TEST_IN at cycle 2, holds the zero frame for three more STROBEs and captures
+   the step frame at the fourth. Read OUT − OUTREF in cycles 12 to 59 of the frame that follows the fourth
+   STROBE (d₊).
+4. After at least three more STROBEs, repeat with TEST_IN at the reading less 30 mV (d₋).
+5. The gain is (d₊ − d₋) / ((TEST_IN₊ − TEST_IN₋) × Ctest/Cin).
+
+The difference of the two results cancels VREF and the CDS amplifier's offset.
+
+## Results
+
+The results table is filled from the sign-off run named below it.
