@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_RUNS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all unit test signoff channel clean
+.PHONY: all unit test signoff channel fullscale clean
 
 all: rtl-sim gates benches/loops.sp layout
 
@@ -32,6 +32,10 @@ signoff: all
 
 channel: all
 	signoff sim signoff/merframe.toml frames --corner tt --samples 0
+
+# No row judges the full-scale tone, so sign-off does not run it; its figures are recorded in the datasheet
+fullscale: all
+	signoff sim signoff/merframe.toml fullscale --samples 0
 
 clean:
 	rm -rf build

@@ -91,6 +91,11 @@ noise v(out2) vsignal_in dec 50 10 10k
 setplot noise2
 let vn_cont_uvrms = 1e6*onoise_total/ac1.gain1k
 echo "vn_cont_uvrms = $&vn_cont_uvrms"
+setplot noise1
+let input_density = onoise_spectrum/ac1.gain1k
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat input_density
 
 * electrode resistors alone, by difference
 alterparam electrode_noise=1
@@ -101,8 +106,8 @@ let total_uvrms = 1e6*onoise_total/ac1.gain1k
 let ve_uvrms = sqrt(total_uvrms^2 - noise2.vn_cont_uvrms^2)
 echo "ve_uvrms = $&ve_uvrms"
 
-* sampled kT/C of two memories and the offset-storage capacitor, referred through the 500 gain
-let vn_ktc_uvrms = 1e6*sqrt(3*1.380649e-23*op1.kelvin/0.3e-12)/500
+* sampled kT/C of the two 1 pF memories and the 0.3 pF offset-storage capacitor, referred through the 500 gain
+let vn_ktc_uvrms = 1e6*sqrt((2/1e-12 + 1/0.3e-12)*1.380649e-23*op1.kelvin)/500
 echo "vn_ktc_uvrms = $&vn_ktc_uvrms"
 let vn_uvrms = sqrt(noise2.vn_cont_uvrms^2 + vn_ktc_uvrms^2)
 echo "vn_uvrms = $&vn_uvrms"

@@ -230,7 +230,7 @@ Each row gives the failing case, its severity, what the design does about it and
        2 mV row. The slow corner was not reported.
      - major
      - The offset bench reads both polarities after a 0.36 V difference at every corner with 30 samples, and
-       the row takes the worst read. On the schematic the row holds at every corner (−1.02 mV worst, fast), but
+       the row takes the worst read. On the schematic the row holds at every corner (−1.35 mV worst, fast), but
        carry_b still sits 0.6 to 0.7 mV from its offset at fast, over the 0.35 mV budget. The drawn core misses
        the row (−5.6 mV at fast), listed as pending.
      - Row cds_offset (schematic) and core_offset (extracted).

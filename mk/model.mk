@@ -22,7 +22,11 @@ model-params:
 	signoff sim signoff/merframe.toml model --corner tt --samples 0
 	cp build/signoff/merframe.sim.model/spec/model/tt/channel_params.svh model/channel_params.svh
 
-# Datasheet curves from the newest typical-corner runs under build/signoff
+# Datasheet curves. The model and noise benches run here; frames and testmode come from the newest typical
+# run under build/signoff or under PLOT_BUILD (for example a sign-off run's build/signoff in another clone).
+PLOT_BUILD ?= build/signoff
 .PHONY: plots
 plots:
-	$(PYTHON) scripts/plots.py --build build/signoff --output doc/plots
+	signoff sim signoff/merframe.toml model --corner tt --samples 0
+	signoff sim signoff/merframe.toml noise --corner tt --samples 0
+	$(PYTHON) scripts/plots.py --build build/signoff --build $(PLOT_BUILD) --output doc/plots

@@ -1,7 +1,8 @@
 """Datasheet curves from the benches' output at the typical corner.
 
-Reads the newest run folder of each bench under build/signoff (from `signoff run` or `signoff sim`) and
-writes small PNG plots into doc/plots/. Every input must be there; a missing one stops the script.
+Reads the newest typical-corner run of each bench under the given build/signoff folders (from `signoff run`
+or `signoff sim`) and writes small PNG plots into doc/plots/. Every input must be there; a missing one stops
+the script.
 """
 
 import argparse
@@ -20,10 +21,11 @@ from merframe.records import MeasurementError, read_table  # noqa: E402
 SIZE = (5.0, 3.0)
 
 
-def newest(build, bench, name):
-    found = sorted(Path(build).glob(f"*/spec/{bench}/tt/{name}"), key=lambda path: path.stat().st_mtime)
+def newest(builds, bench, name):
+    found = sorted((path for build in builds for path in Path(build).glob(f"*/spec/{bench}/tt/{name}")),
+                   key=lambda path: path.stat().st_mtime)
     if not found:
-        raise MeasurementError(f"no {name} from the {bench} bench at tt under {build}")
+        raise MeasurementError(f"no {name} from the {bench} bench at tt under {', '.join(map(str, builds))}")
     return found[-1]
 
 
@@ -86,14 +88,15 @@ def test_step(build, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--build", default="build/signoff")
+    parser.add_argument("--build", action="append", help="a build/signoff folder; may be given more than once")
     parser.add_argument("--output", default="doc/plots")
     arguments = parser.parse_args(argv)
+    builds = arguments.build or ["build/signoff"]
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     try:
         for plot in (gain_curve, noise_curve, frame_differences, test_step):
-            plot(arguments.build, output)
+            plot(builds, output)
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
-Leakage servo, first attempt
-============================
+Leakage servo, first two attempts
+=================================
 
 The channel still has the first cut's input stage, whose summing nodes have no DC path for the pair's gate
 tunnelling current. A servoed input stage was built on the 1 pF capacitor unit (200 units of Cin a side,
@@ -25,3 +25,18 @@ instead of 6 uA), the acquire amplifier moved onto the sensed node (it had close
 60 pA floor on the sink), and a symmetric pos balance (ten times less pos drift, not enough). The next
 step is a neg loop much faster than the pos loop with an integrator range that covers 10 to 700 pA, or the
 plan's alternative of one common-mode servo at the OTA's tail with a differential trim from OUT1.
+
+A second pass on the same branch lifted each sink's source on a kit poly resistor (0.1 V for the preamplifier,
+0.2 V for the second stage), because a 0.3u/10u NMOS passes 31 pA at VGS = 0 at tt and 0.75 nA at ff, above
+the second stage's whole gate current. The acquire and normal loops now reach the integrator through one
+switch behind a starved follower, which cut the step at the end of the acquire phase from 11 pA to under
+0.5 pA. At tt nothing rails any more and every sink ends within 0.2 pA of its gate current, but 3 s after a
+reset OUT1 still falls about 30 mV/s: the preamplifier's reset pushes 1.1 nA into the bias string, so VREF
+and VOUT1 step when amp_rst falls and pos leaves the acquire phase with its sink about 40 pA off. At ss and
+ff a servo's input pair saturates, the pseudo-resistor biased from its output turns off, and the loop locks
+in a false state (at ff the second stage's summing node sits at 0.33 V). A lifted sink spreads its
+transconductance 13 to 26 times over the corners, which the high-pass corner will follow.
+
+Ten attempts of the second pass are listed with their results in the branch's note on the leakage servo.
+The next steps are a reset of the preamplifier that puts no current into the bias string (or a stiffer
+VOUT1), and a pseudo-resistor bias that does not follow a saturating input stage.

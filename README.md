@@ -59,16 +59,22 @@ design failure met so far.
 
 | Command | What it does |
 |---|---|
-| `make channel` | runs the whole channel at the typical corner (19 frames of a 1 mVpp, 1 kHz tone) and prints its frame differences' gain, phase and the OUT2 and OUT extremes |
-| `make test` | builds the sequencer for cosimulation and as a gate netlist, runs the Python tests and the sequencer testbench, prints the pending list and runs `signoff run` on every configuration in signoff/ |
-
-`.ci/run` installs the Python packages, checks the tools and the PDK, and calls `make test`. On a clean clone with an empty HOME it took 1081 s of wall time on 8 cores
-(commit d12acbb), of which the testmode bench at the fast corner, about 16 minutes, is the longest single run.
+| `make test` | builds the sequencer for cosimulation and as a gate netlist, draws the core, runs the Python tests and the sequencer testbench, prints the pending list and runs `signoff run` on every configuration in signoff/ |
+| `make channel` | runs the frames bench at the typical corner: reset, the 2 ms acquire phase and 19 frames of a 1 mVpp, 1 kHz tone |
+| `make fullscale` | runs the whole channel with a 1 mVpp, 9.5 kHz tone at every corner and prints the OUT2 and OUT extremes, which no row judges, so sign-off does not run it |
+| `make layout` | draws sample_hold_cds into build/gds/ and writes its picture, doc/sample_hold_cds_layout.png |
+| `make model-bench` | runs the sequencer with the real-number model and prints its failures |
+| `make model-params` | writes model/channel_params.svh from the model bench's block simulations at the typical corner |
+| `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slack |
+| `make aggressor` | simulates the gate-level sequencer at transistor level over two short windows and writes benches/include/logic_aggressor.sp (about 10 minutes) |
+| `make crossings` | runs the gain, loops and offset benches at the crossings of the supply, temperature and passive ranges |
+| `make plots` | draws the datasheet's curves in doc/plots/ from the newest typical-corner runs under build/signoff |
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with
-numpy, scipy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for `make plots`), KLayout's
+Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the
 sign-off command installed on the build machine. `signoff run` judges every row of the specification at the
 typical, slow and fast corners, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in signoff/pending, which CI prints.
@@ -79,9 +85,14 @@ means that everything that failed stands in signoff/pending, which CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a file: ota_telescopic, pseudo_resistor, preamp, second_stage, bias_distribution, ota_folded_cascode, sample_hold_cds, channel |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks for the sign-off rows, and the cosimulation wrapper of the sequencer |
-| merframe/ | measurements in Python (frame-difference fit, test-mode gain, worst offset) |
-| scripts/ | the gate-netlist writer and the generator of the loop-gain deck |
-| tests/ | pytest tests of the measurements and the sequencer testbench |
-| doc/ | the design review table and one note per design failure met |
-| signoff/ | the sign-off configuration, the copy of the limits and the pending list |
+| model/ | the channel's real-number model in SystemVerilog and its generated parameters |
+| layout/ | the KLayout script that draws sample_hold_cds from the PDK's PCells |
+| flow/ | the sequencer's run through the stock OpenROAD flow |
+| benches/ | ngspice decks for the sign-off rows, the cosimulation wrapper of the sequencer and the logic aggressor |
+| merframe/ | measurements in Python (frame-difference fit, test-mode gain, worst offset, the model bench) |
+| scripts/ | the gate-netlist writer, the loop-gain deck and aggressor generators, and the plots |
+| tests/ | pytest tests of the measurements, the sequencer testbench and its bench around the model |
+| faults/ | the planted faults, each a patch that sign-off applies to a copy |
+| doc/ | the datasheet, the design review table, the crossings and one note per design failure met |
+| signoff/ | the sign-off configurations, the copies of the limits and the pending list |
+| mk/ | the make rules of each part, and the configuration of the crossings |
