@@ -23,11 +23,16 @@ unit:
 
 test: all unit rtl-test signoff
 
+# The configurations run side by side, since the models one waits long on its whole-channel benches
 signoff: all
 	@cat signoff/pending
-	@status=0; for config in $(SIGNOFF_RUNS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@mkdir -p build
+	@for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
+		(signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status) & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_RUNS); do name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+		[ "$$(cat build/signoff_$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 channel: all
