@@ -30,3 +30,14 @@ plots:
 	signoff sim signoff/merframe.toml model --corner tt --samples 0
 	signoff sim signoff/merframe.toml noise --corner tt --samples 0
 	$(PYTHON) scripts/plots.py --build build/signoff --build $(PLOT_BUILD) --output doc/plots
+
+# Long records on the model, outside CI: the production test at four TEST_IN levels on both memory parities,
+# and the spectrum of 2048 frame differences with the memories' kT/C. Results go into doc/model_records.rst.
+.PHONY: model-records
+model-records: $(MODEL_DIR)/tb_model_records.vvp
+	$(VVP) -n $< +production +record_file=$(MODEL_DIR)/production.dat > /dev/null
+	$(VVP) -n $< +spectrum +record_file=$(MODEL_DIR)/spectrum.dat > /dev/null
+	$(PYTHON) -m merframe.model_records $(MODEL_DIR)/production.dat $(MODEL_DIR)/spectrum.dat
+
+$(MODEL_DIR)/tb_model_records.vvp: $(SEQUENCER_RTL) $(MODEL_SOURCES) model/tb_model_records.sv | $(MODEL_DIR)
+	$(IVERILOG) -g2012 -I model -o $@ $(SEQUENCER_RTL) model/channel_model.sv model/tb_model_records.sv

@@ -7,7 +7,9 @@
 // Voltages are relative to VREF (inputs, OUT1, OUT2) and to OUTREF (OUT).
 
 module channel_model #(
-  parameter real STEP_NS = 25.0
+  parameter real STEP_NS = 25.0,
+  parameter bit SAMPLED_NOISE = 1'b0,
+  parameter integer NOISE_SEED = 1
 ) (
   input  real  pins_v,
   input  real  test_v,
@@ -77,13 +79,21 @@ module channel_model #(
   end
 
   // Memories: the bottom-plate switch opening is the capture instant
+  // With SAMPLED_NOISE each capture adds the kT/C of one memory, a stated figure at 27 C, not a simulation.
+  localparam real KTC_V = $sqrt(1.380649e-23 * 300.15 / MEMORY_F);
+  integer seed = NOISE_SEED;
   real memory_a, memory_b;
+
+  function automatic real capture_noise();
+    return SAMPLED_NOISE ? KTC_V * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+  endfunction
+
   initial begin
     memory_a = 0.0;
     memory_b = 0.0;
   end
-  always @(negedge a_bot) memory_a = out2_v;
-  always @(negedge b_bot) memory_b = out2_v;
+  always @(negedge a_bot) memory_a = out2_v + capture_noise();
+  always @(negedge b_bot) memory_b = out2_v + capture_noise();
 
   // CDS read
   // The difference of the frame before is kept as the read starts, so that its share can be added.

@@ -64,6 +64,7 @@ design failure met so far.
 | `make fullscale` | runs the whole channel with a 1 mVpp, 9.5 kHz tone at every corner and prints the OUT2 and OUT extremes, which no row judges, so sign-off does not run it |
 | `make layout` | draws sample_hold_cds into build/gds/ and writes its picture, doc/sample_hold_cds_layout.png |
 | `make model-bench` | runs the sequencer with the real-number model and prints its failures |
+| `make model-records` | runs the production test at four TEST_IN levels on both parities and a 2048-frame spectrum on the model (doc/model_records.rst) |
 | `make model-params` | writes model/channel_params.svh from the model bench's block simulations at the typical corner |
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its violations and slack |
 | `make aggressor` | simulates the gate-level sequencer at transistor level over two short windows and writes benches/include/logic_aggressor.sp (about 10 minutes) |
