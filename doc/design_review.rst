@@ -232,7 +232,7 @@ Each row gives the failing case, its severity, what the design does about it and
      - The offset bench reads both polarities after a 0.36 V difference at every corner with 30 samples, and
        the row takes the worst read. On the schematic the row holds at every corner (−1.35 mV worst, fast), but
        carry_b still sits 0.6 to 0.7 mV from its offset at fast, over the 0.35 mV budget. The drawn core misses
-       the row (−5.6 mV at fast), listed as pending.
+       the row (−5.76 mV at fast, 30 samples), listed as pending.
      - Row cds_offset (schematic) and core_offset (extracted).
    * - C2
      - The carry reads also measure the offset at another common level. The on join NMOS (0.5/0.13 um, ff,

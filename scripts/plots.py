@@ -62,15 +62,13 @@ def noise_curve(build, output):
 
 def frame_differences(build, output):
     path = newest(build, "frames", "frames.dat")
-    table = read_table(path, ["time", "difference", "pins"])
+    table = read_table(path, ["time", "difference"])
     start = table["time"][0]
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot((table["time"] - start) * 1e3, table["difference"] * 1e3, linewidth=0.6, label="OUT − OUTREF")
-    axes.plot((table["time"] - start) * 1e3, table["pins"] * 500e3, linewidth=0.6, label="500 × (IN − REF)")
+    axes.plot((table["time"] - start) * 1e3, table["difference"] * 1e3, linewidth=0.6)
     axes.set_xlabel("time from the first STROBE (ms)")
-    axes.set_ylabel("mV")
-    axes.legend(fontsize=7)
-    save(figure, output / "frames.png", "frames bench, 1 kHz then 9.5 kHz at 1 mVpp")
+    axes.set_ylabel("OUT − OUTREF (mV)")
+    save(figure, output / "frames.png", "frames bench, 1 mVpp at 1 kHz")
 
 
 def test_step(build, output):
