@@ -60,8 +60,10 @@ whose gate tunnelling current (about 87 pA a gate at typical, 320 pA at fast) ha
 pseudo-resistors. The summing nodes therefore drift once amp_rst falls, the current's shot noise sets the
 noise row several times over its limit, and at the fast corner its conductance sets the high-pass corner.
 The whole-channel benches run from reset through the 2 ms acquire phase and read within about 3 ms of the
-reset. A servoed input stage on the 1 pF capacitor unit is on the branch input-servo and does not settle
-yet; the note on the leakage servo's attempts has its figures. The drawn core passes DRC and LVS but misses
+reset. The gain, noise, psrr and loops benches hold the pseudo-resistor nodes with 1e20 H ties that carry
+that gate current, so their figures describe the state just after a reset, not a settled one; the leakage
+item on the pending list stands for this. A servoed input stage on the 1 pF capacitor unit is on the branch
+input-servo and does not settle yet; the note on the leakage servo's attempts has its figures. The drawn core passes DRC and LVS but misses
 its offset row after extraction, so the channel's benches still use the core's schematic. The pending list
 in signoff/pending has every open item, and doc/notes/ has one note for each design failure met.
 

@@ -92,7 +92,9 @@ The difference of the two results cancels VREF and the CDS amplifier's offset.
 
 The figures below come from sign-off's run in `.ci/run` on a clean clone of commit 80ac196. The channel's
 rows are on the schematic with estimated wire loads; the core's own row is on its extracted layout. Rows
-marked missed are not met, and signoff/pending gives the reason for each.
+marked missed are not met, and signoff/pending gives the reason for each. The continuous path's rows (gain,
+pass band, noise, supply rejection, loop margins) are taken with 1e20 H ties on the pseudo-resistor nodes,
+which carry the input pair's gate current, so they describe the state just after a reset.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
