@@ -73,7 +73,7 @@ def frame_differences(build, output):
 
 def test_step(build, output):
     path = newest(build, "testmode", "testmode.dat")
-    table = read_table(path, ["time", "difference", "tester_level", "swing2"])
+    table = read_table(path, ["time", "difference", "swing2"])
     start = table["time"][0]
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot((table["time"] - start) * 1e6, table["swing2"] * 1e3, linewidth=0.6, label="OUT2 − VREF")
