@@ -108,9 +108,8 @@ echo "droop_pct = $&droop_pct"
 
 * curves for the datasheet
 let swing2 = v(out2) - vref_pin_v
-let tester_level = v(test_in)
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat difference tester_level swing2
+wrdata testmode.dat difference swing2
 .endc
 .end

@@ -10,7 +10,11 @@ reviewed once more. That review's findings are cases G1 to G7, as numbered in "D
 plan", section "Review of the change for gate tunnelling". The core's read then changed (bottom plates
 switched and top plates joined, 1 pF memories, bottom plates sampled on OUTREF; see the note on the read
 topology), and a reviewer who saw only the specification, the plan and that change worked it through by
-hand with three .op runs. Its findings are cases C1 to C8.
+hand with three .op runs. Its findings are cases C1 to C8. A study of a different input DC path (bleeders
+on pos and neg, a steering trim on neg with a Miller PI servo, see the note on the input DC path) went to a
+reviewer who saw only the specification, the plan, that change and the limits, and who worked it with .op
+and .dc runs of kit devices and hand loop models. Its findings are cases B1 to B9. The study is not in the
+channel, so none of them is covered by a sign-off row yet.
 Each row gives the failing case, its severity, what the design does about it and the run that covers it.
 
 .. list-table::
@@ -279,3 +283,62 @@ Each row gives the failing case, its severity, what the design does about it and
      - minor
      - The CDS amplifier's pair is wide (20u/1u) in weak inversion, with a single tail device.
      - Row cds_offset at the slow corner.
+   * - B1
+     - At ff, 1.08 V and 70 C the trim must reach at least 9 to 11 pA at 3 sigma (the pair's offset at 10 pA per mV
+       over the bleeder's incremental 0.1 GOhm, 1.9 % bleeder mismatch, the gate currents' difference). At 28 pS
+       that needs the trim gate 0.39 V from its reference and 0.73 V of source swing, against 0.38 V between neg
+       and the supply with saturation margins.
+     - serious
+     - Not fixed. Larger bleeder elements for less mismatch, a larger trim tail with a proportionally smaller
+       C1/C2, and the budget taken with the bleeder's incremental resistance at ff.
+     - Study deck (attempt 25 starves the trim device at tt and ss); no row yet.
+   * - B2
+     - pos starts at VREF after a reset and settles with a 0.1 s time constant, so the trim arrives after the
+       acquire phase, at 55 to 65 mV of OUT1 per pA, and OUT1 clips at about 1 sigma of mismatch.
+     - serious
+     - pos is no longer reset to VREF, so it starts settled (attempt 23). At power-up it still takes about 0.5 s,
+       which RST_N must cover.
+     - Study deck; a steady and a powerup bench are not built yet.
+   * - B3
+     - In the acquire mode the parked capacitor stays on the integrator's output and the integrator's own feedback
+       factor is 0.0068, so the acquire loop's margin is 39 to 59 degrees for 5 to 14.6 uS of sense
+       transconductance.
+     - serious
+     - Not fixed. Park the capacitor on a follower, or a smaller acquire speed-up over a longer acquire phase.
+     - Row pm_servo_pre in the acquire mode, not built yet.
+   * - B4
+     - Switches on X leak: an on minimum NMOS passes 1.4 pA at ff, which moves OUT1 by 0.12 V through 150 GOhm.
+     - moderate
+     - The switch on X is a PMOS (attempt 24). X's current is to be printed by the steady bench.
+     - Study deck; steady bench not built yet.
+   * - B5
+     - Each bleeder's noise at its real current is about 9.3e-29 A2/Hz at ff, equal to the gate's own shot noise,
+       so the noise at ff is about 7.2 uVrms, not 6.4.
+     - moderate
+     - Accepted as an estimate within the 8 uVrms row; to be run by the noise bench with the bleeders carrying
+       their current.
+     - Row noise, not run on this path yet.
+   * - B6
+     - With half the nominal trim transconductance and the integrator resistor at its ss value the margin is 58
+       degrees; three 0.15u elements at the characterised bias give 36 GOhm, not 150, and 46 degrees.
+     - moderate
+     - Not fixed. The resistor's element and replica are to be stated and the zero kept at or below 0.24 Hz.
+     - Row pm_servo_pre, not built yet.
+   * - B7
+     - The offset stored at the switch-over is 24 mV at 3 sigma for a 0.15u/1u input pair, which moves the trim by
+       0.67 pA.
+     - minor
+     - Within the 1 pA of the plan. The study shows the larger effect of the sense amplifier's offset changing with
+       its bias between the modes.
+     - Study deck (attempt 26).
+   * - B8
+     - Tying X to VOUT1 in reset leaves the integrator open loop, so each acquire phase starts fully steered.
+     - minor
+     - No reset hold in the study; the acquire phase starts from whatever reset leaves.
+     - Study deck.
+   * - B9
+     - The REF side's 1.4 Hz is not an output corner, because neg's bleeder cancels it, and the budget left out the
+       second stage's trim loop. The two trim loops give 1.5 Hz nominal and 3.5 Hz at twice the transconductance.
+     - minor
+     - Accepted for the hpf budget; the 1 Hz stretch row would be missed.
+     - Row hpf, not run on this path yet.

@@ -1,7 +1,7 @@
 # Real-number model: the sequencer's bench around it, and its include from block simulations
 
 MODEL_DIR := build/model
-MODEL_SOURCES := model/channel_model.sv model/channel_params.svh
+MODEL_SOURCES := model/channel_model.sv model/channel_params.svh model/channel_harness.svh
 
 .PHONY: model-bench model-params
 

@@ -5,19 +5,7 @@
 // +production: the tester's sequence at several TEST_IN levels, each on both memory parities.
 module tb_model_records;
 
-  localparam real PERIOD_NS = 312.5;
-  localparam int FRAME = 128;
-
-  logic clk = 1'b0;
-  logic strobe = 1'b0;
-  logic test_en = 1'b0;
-  logic rst_n = 1'b0;
-  logic a_bot, a_track, a_rst, a_new, a_old, b_bot, b_track, b_rst, b_new, b_old, cds_rst, test_sel, amp_rst;
-  logic acquire;
-
-  real pins_v = 0.0;
-  real test_v = 0.0;
-  real out1_v, out2_v, out_v;
+`include "channel_harness.svh"
 
   int frames = 2048;
   int tone_bin = 83;
@@ -26,15 +14,11 @@ module tb_model_records;
   integer file;
   real levels[8] = '{10e-3, -10e-3, 20e-3, -20e-3, 30e-3, -30e-3, 40e-3, -40e-3};
 
-  sequencer dut (.*);
-
   channel_model #(.SAMPLED_NOISE(1'b1), .NOISE_SEED(7)) model (
     .pins_v(pins_v), .test_v(test_v), .a_bot(a_bot), .b_bot(b_bot), .a_new(a_new), .b_new(b_new),
     .cds_rst(cds_rst), .test_sel(test_sel), .amp_rst(amp_rst), .acquire(acquire),
     .out1_v(out1_v), .out2_v(out2_v), .out_v(out_v)
   );
-
-  always #(PERIOD_NS / 2) clk = !clk;
 
   // Coherent tone: tone_bin cycles in `frames` frames
   real tone_hz;

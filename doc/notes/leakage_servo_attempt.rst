@@ -4,7 +4,8 @@ Leakage servo, first two attempts
 The channel still has the first cut's input stage, whose summing nodes have no DC path for the pair's gate
 tunnelling current. A servoed input stage was built on the 1 pF capacitor unit (200 units of Cin a side,
 2 of Cf, a servo on pos, neg and the second stage's summing node) and run from 0 V through the acquire
-phase. It does not settle yet, so it is kept out of the channel, on the branch ``input-servo``.
+phase. It does not settle yet, so it was kept out of the channel on a branch, whose cells are not in this
+repository. The note on the input DC path has the study that followed.
 
 On the steady bench (3 s from 0 V, schematic) the neg and second-stage sinks end within 1 pA of their
 gate currents at tt, but OUT1 drifts 61 mV and OUT2 262 mV in the 10 ms after the acquire phase, and OUT2
@@ -37,6 +38,6 @@ ff a servo's input pair saturates, the pseudo-resistor biased from its output tu
 in a false state (at ff the second stage's summing node sits at 0.33 V). A lifted sink spreads its
 transconductance 13 to 26 times over the corners, which the high-pass corner will follow.
 
-Ten attempts of the second pass are listed with their results in the branch's note on the leakage servo.
+The second pass made ten attempts; their per-attempt records stayed on the branch.
 The next steps are a reset of the preamplifier that puts no current into the bias string (or a stiffer
 VOUT1), and a pseudo-resistor bias that does not follow a saturating input stage.

@@ -7,30 +7,15 @@
 // test result against the model's gain times the capacitor ratio.
 module tb_channel_model;
 
-  localparam real PERIOD_NS = 312.5;
-  localparam int FRAME = 128;
+`include "channel_harness.svh"
+
   localparam real TEST_LEVEL_V = 30e-3;
-
-  logic clk = 1'b0;
-  logic strobe = 1'b0;
-  logic test_en = 1'b0;
-  logic rst_n = 1'b0;
-  logic a_bot, a_track, a_rst, a_new, a_old, b_bot, b_track, b_rst, b_new, b_old, cds_rst, test_sel, amp_rst;
-  logic acquire;
-
-  real pins_v = 0.0;
-  real test_v = 0.0;
-  real out1_v, out2_v, out_v;
-
-  sequencer dut (.*);
 
   channel_model model (
     .pins_v(pins_v), .test_v(test_v), .a_bot(a_bot), .b_bot(b_bot), .a_new(a_new), .b_new(b_new),
     .cds_rst(cds_rst), .test_sel(test_sel), .amp_rst(amp_rst), .acquire(acquire),
     .out1_v(out1_v), .out2_v(out2_v), .out_v(out_v)
   );
-
-  always #(PERIOD_NS / 2) clk = !clk;
 
   int failures = 0;
 
