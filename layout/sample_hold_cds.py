@@ -1,8 +1,9 @@
 """sample_hold_cds layout from the kit's PCells (usage: sample_hold_cds.py OUT.gds [OUT.png]).
 
-One row of transistors sits over a channel of shielded Metal3 tracks, one a net. Every MOS terminal drops on Metal2
-to its track, and every capacitor plate rises on Metal4 to it. The memories form one common-centroid row
-(A B B dummy A A B) with a dummy at each end, and the offset-storage and compensation units follow.
+One row of transistors sits over a shallow channel of Metal3 tracks: memory A's switches, the top-plate join,
+memory B's switches, the CDS switches and the OTA. Under the channel, the memories form one common-centroid row
+(dummy B A A dummy B B A dummy) under their switches, followed by the offset-storage units under the CDS switches
+and the compensation units under the OTA.
 """
 
 import os
@@ -29,6 +30,8 @@ TRACK_PITCH = 0.5
 SLOT_GAP = 1.2
 WELL_GAP = 2.0
 UNIT_PITCH = 18.0
+# Nets on tracks over the row, with their heights over the memory switches (None: over the whole row).
+OVER_ROW = {"top_b": 2.0, "out": None}
 
 
 def um(value):
@@ -102,12 +105,14 @@ class Drawing:
     def via(self, bottom, top, x, y):
         self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
 
-    def drop(self, net, x, y):
-        """A Metal2 column from a Metal1 pin at (x, y) down to the net's track."""
+    def drop(self, net, x, y, jog=0.0):
+        """A Metal2 column from a Metal1 pin at (x, y), moved sideways by jog, down to the net's track."""
         self.via("Metal1", "Metal2", x, y)
         # a short strip under the via alone is below the Metal1 minimum area
         self.shape(METAL1, box(x - 0.145, y - 0.17, x + 0.145, y + 0.17))
-        self.drops.setdefault(net, []).append(("Metal2", x, y))
+        if jog:
+            self.shape(METAL2, box(x, y - 0.1, x + jog + (0.1 if jog > 0 else -0.1), y + 0.1))
+        self.drops.setdefault(net, []).append(("Metal2", x + jog, y))
 
     def rise(self, net, x, y):
         """A Metal4 column from (x, y) up to the net's track."""
@@ -115,6 +120,12 @@ class Drawing:
 
 
 # transistors
+
+# Switches whose two channel terminals both drop to floating tracks. Their source column steps 0.6 um to the left
+# first, which cuts the coupling between the two columns to about a third.
+SPREAD = {"xnew_a_n", "xnew_a_p", "xnew_b_n", "xnew_b_p", "xtrack_top_a_n", "xtrack_top_a_p"}
+
+
 def place_mos(drawing, x, name, nodes, model, params):
     drain, gate, source, body = nodes
     kind = "pmos" if "pmos" in model else "nmos"
@@ -131,11 +142,16 @@ def place_mos(drawing, x, name, nodes, model, params):
     for index, strip in enumerate(strips):
         centre = x + (strip.left + strip.right) / 2000
         bottom = strip.bottom / 1000
-        drawing.drop(source if index % 2 == 0 else drain, centre, bottom + 0.105)
+        net = source if index % 2 == 0 else drain
+        if net in OVER_ROW:
+            drawing.drop(net, centre, strip.top / 1000 - 0.105)
+        else:
+            drawing.drop(net, centre, bottom + 0.105, -0.6 if name in SPREAD and index == 0 else 0.0)
 
-    # gate: poly bar under the fingers, contact, Metal1 out to its own column
+    # gate: poly bar under the fingers, contact, Metal1 out to its own column, which keeps 0.6 um off the drain
+    # column so that the phase line sees less of a floating drain
     right = x + strips[-1].right / 1000
-    gate_column = right + 0.47
+    gate_column = right + 0.8
     first, last = gates[0], gates[-1]
     drawing.shape(GATPOLY, box(x + first.left / 1000, -0.36, x + last.right / 1000, first.bottom / 1000))
     contact = x + (first.left + first.right) / 2000
@@ -159,10 +175,12 @@ def place_mos(drawing, x, name, nodes, model, params):
 
 
 # capacitors
-def place_mim(drawing, x, top, nodes, side):
+def place_mim(drawing, x, top, nodes, side, rise=True):
     """A cap_cmim unit whose MIM starts at x and ends at top; PLUS (TopMetal1) and MINUS (Metal5) rise to the channel."""
     plus, minus = nodes
     drawing.pcell("cmim", x, top - side, w=f"{side}u", l=f"{side}u")
+    if not rise:
+        return
 
     # PLUS: TopMetal1 strap past the Metal5 plate, then down to Metal4
     strap = snap(x + 0.3 * side)
@@ -178,36 +196,84 @@ def place_mim(drawing, x, top, nodes, side):
     drawing.rise(minus, tab, top + 0.9)
 
 
-# The plates that float in a read take the tracks nearest the row, so that their columns and their neighbours'
-# run side by side only briefly. Wider gaps around them were tried and coupled more through the longer columns.
-FLOATING = ["inn", "sum", "top_a", "top_b", "bot_a", "bot_b", "out"]
+def guard(drawing, x, top, side):
+    """A grounded Metal5 strip in the gap between two memory units.
 
-
-def levels(nets):
-    """Track order, each net's level, and the shields' levels."""
-    order = FLOATING + sorted(set(nets) - set(FLOATING))
-    tracks_at = {net: TRACK_TOP - 2 * index * TRACK_PITCH for index, net in enumerate(order)}
-    shields = [TRACK_TOP + TRACK_PITCH - 2 * index * TRACK_PITCH for index in range(len(order) + 1)]
-    return order, tracks_at, shields
-
-
-def tracks(drawing, ports):
-    """One Metal3 track per net, joined to its columns, with a grounded Metal3 shield on each side.
-
-    The shields keep the phase lines off the plates that float in a read (sum, inn, the joined top plates).
-    Ports are labelled on their tracks.
+    Where an A unit meets a B unit, their bottom plates would otherwise see each other across the 1.95 um gap, and
+    the old memory's bottom plate swings with out in a read.
     """
-    nets, tracks_at, shields = levels(drawing.drops)
-    xs = [x for columns in drawing.drops.values() for _, x, _ in columns]
-    spine = min(xs) - 1.0
-    drawing.drops["vss"].append(("Metal2", spine, shields[0]))
-    for y in shields:
-        drawing.shape(METAL3, box(spine - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1))
-        drawing.via("Metal2", "Metal3", spine, y)
-    drawing.shape(METAL2, box(spine - 0.1, shields[0], spine + 0.1, shields[-1]))
+    drawing.shape(METAL5, box(x - 0.3, top - side - 1.5, x + 0.3, top))
+    drawing.via("Metal4", "Metal5", x, top - 0.5)
+    drawing.rise("vss", x, top - 0.5)
 
-    for net in nets:
-        y = tracks_at[net]
+
+def strap_under(drawing, first, last, top, side):
+    """Joins two units of one memory under the row, PLUS on TopMetal1 over MINUS on Metal5, so that the units
+    between them see a grounded Metal5 guard and no track of this memory runs over the other memory's switches."""
+    plate = top - side - 0.6
+    level = plate - 3.0
+    for x in (first, last):
+        middle = x + 0.5 * side
+        drawing.shape(METAL5, box(middle - 0.82, level, middle + 0.82, plate + 0.6))
+        drawing.shape(TOPMETAL1, box(middle - 0.82, level, middle + 0.82, top - side + 1.0))
+    drawing.shape(METAL5, box(first + 0.5 * side - 0.82, level - 0.82, last + 0.5 * side + 0.82, level + 0.82))
+    drawing.shape(TOPMETAL1, box(first + 0.5 * side - 0.82, level - 0.82, last + 0.5 * side + 0.82, level + 0.82))
+
+    # guard along the units in between, joined to their side guards
+    drawing.shape(METAL5, box(first + (side + UNIT_PITCH) / 2 - 0.3, plate - 1.5, last - (UNIT_PITCH - side) / 2 + 0.3,
+                              plate - 0.9))
+
+
+# The nodes that float in a read take the tracks nearest the row, so that their columns stay short beside the gate
+# columns, with grounded shields between the levels and one between the row and the channel. inn shares the first
+# level with bot_a, which ends before the CDS switches start. out runs on its own track over the row, away from all
+# of them, because its swing in a read is what the floating nodes must not see. top_b also goes over the row, so
+# that the join switches' columns for top_a and top_b leave them in opposite directions instead of side by side.
+FLOATING = [["bot_a", "inn"], ["bot_b"], ["sum"], ["top_a"]]
+LEVEL_PITCH = 2.0
+SEGMENT_GAP = 1.0
+
+
+def spans(drops):
+    return {net: (min(x for _, x, _ in columns), max(x for _, x, _ in columns)) for net, columns in drops.items()}
+
+
+def levels(drops, over_row):
+    """Each net's track level and the shields' levels: the floating nets first, then the rest packed by the
+    left-edge rule."""
+    tracks_at = {net: TRACK_TOP - index * LEVEL_PITCH for index, level in enumerate(FLOATING) for net in level}
+    shields = [TRACK_TOP - (index + 0.5) * LEVEL_PITCH for index in range(-1, len(FLOATING))]
+    for net, height in OVER_ROW.items():
+        tracks_at[net] = over_row if height is None else height
+
+    extent = spans(drops)
+    rest = sorted((net for net in drops if net not in tracks_at), key=lambda net: extent[net])
+    ends = []
+    for net in rest:
+        left, right = extent[net]
+        for index, end in enumerate(ends):
+            if left - end > SEGMENT_GAP:
+                break
+        else:
+            index = len(ends)
+            ends.append(None)
+        ends[index] = max(right, left + 0.8)
+        tracks_at[net] = shields[-1] - (index + 1) * 2 * TRACK_PITCH
+    return tracks_at, shields
+
+
+def tracks(drawing, ports, over_row):
+    """Joins every column to its net's Metal3 track, draws the shields and labels the ports."""
+    extent = spans(drawing.drops)
+    spine = min(left for left, _ in extent.values()) - 1.0
+    far_end = max(end for _, end in extent.values()) + 0.145
+    drawing.drops["vss"].append(("Metal2", spine, TRACK_TOP + 0.5 * LEVEL_PITCH))
+    tracks_at, shields = levels(drawing.drops, over_row)
+    for y in shields:
+        drawing.shape(METAL3, box(spine - 0.145, y - 0.1, far_end, y + 0.1))
+        drawing.via("Metal2", "Metal3", spine, y)
+
+    for net, y in tracks_at.items():
         columns = [x for _, x, _ in drawing.drops[net]]
         for layer, x, start in drawing.drops[net]:
             column = METAL2 if layer == "Metal2" else METAL4
@@ -219,48 +285,61 @@ def tracks(drawing, ports):
             drawing.shape(METAL3_PIN, box(left, y - 0.1, left + 0.29, y + 0.1))
             drawing.top.shapes(drawing.layout.layer(*METAL3_TEXT)).insert(
                 pya.Text(net, pya.Trans(um(left + 0.145), um(y))))
+    return min(tracks_at.values())
 
 
-def main(argv):
-    out = Path(argv[0])
-    devices = read_devices()
-    ports = re.search(r"^\.subckt\s+\S+\s+(.*?)$\s*(?=^[^+])", (ROOT / "cells/sample_hold_cds.sp").read_text(),
-                      re.M | re.S).group(1).replace("+", " ").split()
+def row_order(mos):
+    """Transistor groups from left to right, each group in one well or one substrate strip."""
+    def memory(letter):
+        pmos = [f"xtrack_in_{letter}_p", f"xtrack_top_{letter}_p", f"xrst_bot_{letter}_p", f"xbot_{letter}_p",
+                f"xold_{letter}_p", f"xnew_{letter}_p"]
+        nmos = [f"xnew_{letter}_n", f"xold_{letter}_n", f"xbot_{letter}_n", f"xrst_bot_{letter}_n",
+                f"xrst_top_{letter}", f"xtrack_top_{letter}_n", f"xmid_{letter}", f"xtrack_in_{letter}_n"]
+        return pmos, nmos
+
+    a_pmos, a_nmos = memory("a")
+    b_pmos, b_nmos = memory("b")
+    groups = [a_pmos, a_nmos,
+              ["xjoin_a_p", "xjoin_b_p"], ["xjoin_a_n", "xjoin_b_n"],
+              list(reversed(b_nmos)), list(reversed(b_pmos)),
+              ["xdummy_sum_n", "xcds_sum_n", "xlate_n"],
+              ["xdummy_sum_p", "xcds_sum_p", "xlate_p", "xcds_fb_p", "xdummy_inn_p"],
+              ["xcds_fb_n", "xdummy_inn_n"]]
+    placed = {name for group in groups for name in group}
+    ota = [name for name in mos if name not in placed]
+    groups += [[name for name in ota if "pmos" in mos[name][1] and mos[name][0][3] != "vdd"],
+               [name for name in ota if "pmos" in mos[name][1] and mos[name][0][3] == "vdd"],
+               [name for name in ota if "nmos" in mos[name][1]]]
+    assert sorted(name for group in groups for name in group) == sorted(mos)
+    return groups
+
+
+def build(top, mos, mims, ports):
     drawing = Drawing()
-    mos = {name: (nodes, model, params) for name, nodes, model, params in devices if model.startswith("sg13_lv")}
-    mims = {name: (nodes, params) for name, nodes, model, params in devices if model == "cap_cmim"}
 
-    # transistor row: the memories' switches over the memories, then the CDS amplifier's side, each with its
-    # PMOS, the OTA pair in its own well, and its NMOS
-    memory_nets = {"top_a", "top_b", "bot_a", "bot_b", "mid_a", "mid_b"}
-    near_memories = {name for name, (nodes, _, _) in mos.items() if memory_nets & set(nodes)}
-    groups = []
-    for side in (near_memories, set(mos) - near_memories):
-        groups += [[name for name in mos if name in side and "pmos" in mos[name][1] and mos[name][0][3] == "vdd"],
-                   [name for name in mos if name in side and "pmos" in mos[name][1] and mos[name][0][3] != "vdd"],
-                   [name for name in mos if name in side and "nmos" in mos[name][1]]]
     x = 0.0
-    for group in groups:
-        if not group:
-            continue
+    for group in row_order(mos):
         for name in group:
             x = place_mos(drawing, x, name, *mos[name]) + SLOT_GAP
         x += WELL_GAP
 
-    # the channel's depth sets where the capacitors start
-    nets = {net for nodes, _, _ in mos.values() for net in nodes} | {net for nodes, _ in mims.values() for net in nodes}
-    top = levels(nets)[2][-1] - TRACK_PITCH - 4.0
-
-    # memories in one common-centroid row with dummies, then offset storage and compensation
+    # memories in one common-centroid row with dummies under their switches, then offset storage under the CDS
+    # switches and compensation under the amplifier
     memory = {"a": sorted(name for name in mims if name.startswith("xca")),
               "b": sorted(name for name in mims if name.startswith("xcb"))}
-    order = "dabbdaabd"
     side = size_um(mims[memory["a"][0]][1]["w"])
-    x = 0.0
-    for letter in order:
+
+    # The B unit in slot 1 sits under memory A's switches, so it joins its neighbour in slot 5 under the row
+    # instead of rising to the channel there.
+    for index, letter in enumerate("dbaadbbad"):
+        x = index * UNIT_PITCH
         nodes = mims[memory[letter].pop(0)][0] if letter != "d" else ("vss", "vss")
-        place_mim(drawing, x, top, nodes, side)
-        x += UNIT_PITCH
+        place_mim(drawing, x, top, nodes, side, rise=index != 1)
+        # where A meets B, and at the end of the guard under the strap
+        if index in (1, 4, 6):
+            guard(drawing, x + (side + UNIT_PITCH) / 2, top, side)
+    strap_under(drawing, 1 * UNIT_PITCH, 5 * UNIT_PITCH, top, side)
+    x = 9 * UNIT_PITCH
     for prefix in ("xcos", "xcomp"):
         for name in sorted(name for name in mims if name.startswith(prefix)):
             nodes, params = mims[name]
@@ -268,7 +347,22 @@ def main(argv):
             place_mim(drawing, x, top, nodes, unit)
             x += unit + 3.0
 
-    tracks(drawing, set(ports))
+    over_row = drawing.top.bbox().top / 1000 + 1.5
+    bottom = tracks(drawing, set(ports), over_row)
+    return drawing, bottom
+
+
+def main(argv):
+    out = Path(argv[0])
+    devices = read_devices()
+    ports = re.search(r"^\.subckt\s+\S+\s+(.*?)$\s*(?=^[^+])", (ROOT / "cells/sample_hold_cds.sp").read_text(),
+                      re.M | re.S).group(1).replace("+", " ").split()
+    mos = {name: (nodes, model, params) for name, nodes, model, params in devices if model.startswith("sg13_lv")}
+    mims = {name: (nodes, params) for name, nodes, model, params in devices if model == "cap_cmim"}
+
+    # the channel's depth sets where the capacitors start, so the cell is drawn twice
+    _, bottom = build(-100.0, mos, mims, ports)
+    drawing, _ = build(bottom - 2 * TRACK_PITCH - 4.0, mos, mims, ports)
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
 

@@ -43,17 +43,176 @@ by side down to their tracks.
      - -5.13 mV
 
 Run 1 coupled the phase lines straight onto floating plates (19 fF from b_track_b to bot_a, 12 fF from cds_rst to
-bot_b). Run 4 is the one drawn now. With 30 mismatch samples its core_offset band (mean and 3 sigma of the worst read)
-is -4.28 to -3.80 mV at tt, -3.60 to -3.21 mV at the slow corner and -5.62 to -5.00 mV at the fast corner, always
-from carry_b, while offset_a and offset_b stay between -0.86 and 0 mV. Its floating nodes still carry 40 to 100 fF to ground and about 1 fF to out each, from the columns of the
-switches between them. While OUT sits 0.36 V away from its reset level, the charge through those couplings and the
-amplifier's finite gain (about 52 dB, limited by the folding sinks at the edge of saturation) moves the new memory,
-which then carries it into the next read. Deleting the four couplings between inn or sum and out or the bottom
-plates (4 fF in all) from the extracted netlist brought the carry reads at tt to +1.84 and -2.79 mV, and deleting
-every coupling of the top plates to +2.78 and -3.56 mV, so no single coupling is the cause.
+bot_b). With 30 mismatch samples, run 4 gave a core_offset band (mean and 3 sigma of the worst read) of -4.28 to
+-3.80 mV at tt, -3.60 to -3.21 mV at the slow corner and -5.62 to -5.00 mV at the fast corner, always from carry_b,
+while offset_a and offset_b stayed between -0.86 and 0 mV. Its floating nodes carried 40 to 100 fF to ground and
+about 1 fF to out each. Most of the ground came from the grounded shields 0.3 um beside tracks that ran the width of
+the cell, since Magic's rules give about 0.15 fF/um to each of them. Deleting the four couplings between inn or sum
+and out or the bottom plates (4 fF in all) from the extracted netlist brought the carry reads at tt to +1.84 and
+-2.79 mV, and deleting every coupling of the top plates to +2.78 and -3.56 mV, so no single coupling is the cause.
 
-The next layout must keep the floating nodes local: each memory's switches beside its units, sum and inn wired
-between the offset-storage capacitor and the amplifier without crossing the channel, and out kept away from both.
+Compact placement
+-----------------
 
-These figures come from signoff sim of the offset bench on merframe_core.toml without mismatch, from signoff run
-of merframe_core.toml for the 30-sample bands, and from hand runs of its extracted netlist with couplings deleted.
+The script now places the transistors in clusters along the row: memory A's switches, the top-plate join, memory
+B's switches, the CDS switches and the OTA. The memory row (dummy, B, A, A, dummy, B, B, A, dummy) sits under the
+memory switches, the offset-storage units under the CDS switches and the compensation units under the OTA, so that
+every floating node stays within its own part of the cell. The channel is shallow because nets whose spans do not
+overlap share a track. The floating nets take the first levels (bot_a and inn, bot_b, sum, top_a), 2 um apart with
+a grounded shield between levels and one between the row and the channel. out and top_b run on tracks over the
+row, so that their columns leave the switches upwards while the other terminal of the same switch goes down.
+
+We found that the old memory's bottom plate is the node to watch. In a read it follows out, so its coupling to sum,
+to the other bottom plate or to the joined top plates moves charge onto the new memory, which the next read then
+carries. Three details of the drawing deal with it:
+
+* A grounded Metal5 strip sits in the 1.95 um gap wherever an A unit meets a B unit (0.43 fF between the two
+  bottom plates per gap without it).
+* The B unit in slot 1, which lies under memory A's switches, joins slot 5 under the memory row through a TopMetal1
+  strap over a Metal5 strap, with a grounded Metal5 guard between the strap and the A units. top_b's track over the
+  row then no longer runs over memory A's switches.
+* The new switches and memory A's top-side T-switches step their source column 0.6 um aside before it drops, which
+  cuts the coupling between their two columns (sum and a bottom plate, or top_a and mid_a) to about a third.
+
+The rows below continue the table above at the fast corner, where carry_b is worst. Each row keeps the previous
+one's drawing unless it says otherwise. Run 16 is the one drawn now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (offset bench, extracted, no mismatch, fast)
+     - offset_a
+     - offset_b
+     - carry_a
+     - carry_b
+   * - schematic with the wire estimates
+     - -0.39 mV
+     - -0.32 mV
+     - -0.25 mV
+     - -0.98 mV
+   * - run 4 (the first drawing)
+     - -0.66 mV
+     - -0.51 mV
+     - +3.53 mV
+     - -5.44 mV
+   * - 6. clusters, packed channel, quiet nets instead of shields between the floating tracks, out over the row
+     - -5.33 mV
+     - -2.97 mV
+     - -2.53 mV
+     - -6.42 mV
+   * - 7. shields 0.5 um from the floating tracks, inn on bot_a's level, gate columns 0.8 um from the drain
+     - -0.62 mV
+     - -1.47 mV
+     - +1.67 mV
+     - -4.48 mV
+   * - 8. top_b over the row
+     - -0.63 mV
+     - -1.42 mV
+     - +2.01 mV
+     - -4.44 mV
+   * - 9. grounded Metal5 strips between all memory units
+     - -0.61 mV
+     - -1.41 mV
+     - +1.79 mV
+     - -4.18 mV
+   * - 10. bot_b on the second level
+     - -0.59 mV
+     - -1.39 mV
+     - +1.90 mV
+     - -4.15 mV
+   * - 11. slot-1 B unit strapped to slot 5 under the row
+     - -0.66 mV
+     - -1.32 mV
+     - +1.59 mV
+     - -3.83 mV
+   * - 12. source columns of the new and top-side T-switches stepped aside
+     - -0.65 mV
+     - -1.33 mV
+     - +1.25 mV
+     - -3.59 mV
+   * - 13. shield between the row and the channel
+     - -0.67 mV
+     - -1.33 mV
+     - +0.94 mV
+     - -3.31 mV
+   * - 14. 2.0 um between floating levels instead of 1.4 um
+     - -0.60 mV
+     - -1.28 mV
+     - +1.04 mV
+     - -3.19 mV
+   * - 15. gate columns 1.2 um out (not kept, the longer row costs more)
+     - -0.59 mV
+     - -1.29 mV
+     - +1.12 mV
+     - -3.30 mV
+   * - 16. as 14 with Metal5 strips only where A meets B
+     - -0.61 mV
+     - -1.28 mV
+     - +1.03 mV
+     - -3.18 mV
+
+Run 6 failed in a new way. The quiet nets pushed inn down to the eleventh level, so inn's columns ran 13 um beside
+the cds_rst gate columns (2.8 fF from cds_rst and 2.5 fF from cds_rst_late_b to inn), and the plain offset moved to
+-5.3 mV. Run 7 fixed it by putting inn on the first level. The first try of run 12 also failed DRC (M2.a) because
+the stepped column met its Metal2 step with a 0.1 um neck, so the step now runs 0.1 um past the column.
+
+At tt, run 8 gave -0.41, -1.15, +1.87 and -3.49 mV, run 11 gave -0.46, -1.08, +1.47 and -2.93 mV, run 12 gave
+-0.45, -1.08, +1.16 and -2.71 mV and run 13 gave -0.46, -1.08, +0.88 and -2.45 mV (offset_a, offset_b, carry_a,
+carry_b).
+
+What is left
+------------
+
+Run 16 still misses core_offset. With 30 mismatch samples its band (mean and 3 sigma of the worst read) is -2.61 to
+-2.16 mV at tt, -2.19 to -1.78 mV at the slow corner and -3.53 to -2.86 mV at the fast corner, always from carry_b,
+while offset_a and offset_b stay between -1.55 and -0.21 mV. Run 4's extracted netlist with every capacitor deleted
+reads like the schematic (carry_b -1.04 mV against -0.98 mV), so what is left comes from the capacitance of the
+floating nodes, and no single group carries it. Deleting groups of it from run 13's netlist at the fast corner
+(carry_b -3.31 mV) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deleted from run 13's extracted netlist
+     - carry_a
+     - carry_b
+   * - ground of every floating node (about 175 fF)
+     - +0.71 mV
+     - -2.38 mV
+   * - ground of top_a and top_b only
+     - +0.83 mV
+     - -3.01 mV
+   * - ground of bot_a and bot_b only
+     - +0.81 mV
+     - -3.04 mV
+   * - ground of sum and inn only
+     - +0.98 mV
+     - -2.98 mV
+   * - couplings of the floating nodes to the phase lines
+     - +0.82 mV
+     - -2.82 mV
+   * - couplings between floating nodes, a memory's own plates and inn to sum aside
+     - +0.49 mV
+     - -2.83 mV
+   * - couplings to in, mid_a and mid_b
+     - +0.73 mV
+     - -3.25 mV
+   * - top_a to top_b alone (2.6 fF)
+     - +0.97 mV
+     - -3.34 mV
+
+On run 8's netlist, deleting every coupling of bot_a and bot_b to nets other than the supplies brought carry_b from
+-4.44 to -2.37 mV, while their 4 to 6 fF to outref changed nothing. The amplifier's gain is not what turns that ground
+into offset: a CDS amplifier with folding sinks four times longer (64u/8u), which raises its open-loop gain at the
+fast corner from 49.7 to 60.9 dB, moved run 16's carry_b only from -3.18 to -3.07 mV and the schematic's from -0.98
+to -1.05 mV (offset bench at fast without mismatch, signoff sim on a copy of the project), so that change was not
+kept. The charge that the floating nodes' capacitance takes as their voltages move in a read is the more likely
+path. Memory A's unit in slot 7 still needs bot_a and top_a
+to run about 135 um along the channel, under memory B's switches. Shorter tracks for them, and less ground on sum,
+are the next steps.
+
+These figures come from signoff sim of the offset bench on merframe_core.toml without mismatch (runs 4 and 6 to 8
+at fast, runs 6, 8 and 11 to 13 at tt), from ngspice runs of the deck that signoff sim writes for the fast corner
+with the schematic or a run's extracted netlist in place of the core (the schematic row, runs 9 to 16 and the
+deletions), from signoff run of merframe_core.toml for the 30-sample bands, and from hand runs of the first
+drawing's extracted netlist with couplings deleted.
