@@ -70,11 +70,7 @@ xota outref inn out ib vdd vss ota_folded_cascode
 
 * output compensation
 * Half a picofarad on out holds the phase margin at ss, 1.08 V, where the read switches are weakest.
-xcomp1 out vss cap_cmim w=8.165u l=8.165u
-xcomp2 out vss cap_cmim w=8.165u l=8.165u
-xcomp3 out vss cap_cmim w=8.165u l=8.165u
-xcomp4 out vss cap_cmim w=8.165u l=8.165u
-xcomp5 out vss cap_cmim w=8.165u l=8.165u
+xcomp out vss cap_cmim w=18.26u l=18.26u
 
 * offset storage
 xcos1 inn sum cap_cmim w=8.165u l=8.165u
