@@ -309,7 +309,8 @@ Each row gives the failing case, its severity, what the design does about it and
    * - B4
      - Switches on X leak: an on minimum NMOS passes 1.4 pA at ff, which moves OUT1 by 0.12 V through 150 GOhm.
      - moderate
-     - The switch on X is a PMOS (attempt 24). X's current is to be printed by the steady bench.
+     - The switch on X is a PMOS and the open switches' gates sit a diode below VOUT1 (attempts 24 and 45). Part of
+       the 1.4 pA may be ngspice's GMIN, which put 0.5 to 1 pA on X in the study until it was set to 1e-15 S.
      - Study deck; steady bench not built yet.
    * - B5
      - Each bleeder's noise at its real current is about 9.3e-29 A2/Hz at ff, equal to the gate's own shot noise,

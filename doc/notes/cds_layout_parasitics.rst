@@ -75,7 +75,7 @@ carries. Three details of the drawing deal with it:
   cuts the coupling between their two columns (sum and a bottom plate, or top_a and mid_a) to about a third.
 
 The rows below continue the table above at the fast corner, where carry_b is worst. Each row keeps the previous
-one's drawing unless it says otherwise. Run 16 is the one drawn now.
+one's drawing unless it says otherwise. Run 20 is the one drawn now.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,27 @@ one's drawing unless it says otherwise. Run 16 is the one drawn now.
      - -1.28 mV
      - +1.03 mV
      - -3.18 mV
+   * - 16 with the compensation capacitor as one MIM (the committed drawing), signoff sim
+     - -0.61 mV
+     - -1.27 mV
+     - +0.97 mV
+     - -3.12 mV
+   * - 17. slot-7 A unit strapped to slot 3 over the row (PLUS on TopMetal1 over MINUS on Metal5)
+     - -0.65 mV
+     - -1.07 mV
+     - +1.18 mV
+     - -3.17 mV
+   * - 18. as 17 with the strap's layers swapped (MINUS on top) and 8.5 um above the row
+     - -0.64 mV
+     - -1.07 mV
+     - +1.07 mV
+     - -3.04 mV
+   * - 20. as 18 with the new switches' source columns 1.2 um aside, B's strap under the row 2 um lower and 6 um
+       more between the offset-storage units and the compensation capacitor
+     - -0.65 mV
+     - -1.06 mV
+     - +0.77 mV
+     - -2.78 mV
 
 Run 6 failed in a new way. The quiet nets pushed inn down to the eleventh level, so inn's columns ran 13 um beside
 the cds_rst gate columns (2.8 fF from cds_rst and 2.5 fF from cds_rst_late_b to inn), and the plain offset moved to
@@ -159,6 +180,161 @@ the stepped column met its Metal2 step with a 0.1 um neck, so the step now runs 
 At tt, run 8 gave -0.41, -1.15, +1.87 and -3.49 mV, run 11 gave -0.46, -1.08, +1.47 and -2.93 mV, run 12 gave
 -0.45, -1.08, +1.16 and -2.71 mV and run 13 gave -0.46, -1.08, +0.88 and -2.45 mV (offset_a, offset_b, carry_a,
 carry_b).
+
+Runs 17 and 18 take memory A's unit in slot 7 off the channel, as run 11 did for B's unit in slot 1. It now joins
+slot 3 through a strap between the row and the channel, so bot_a's track ends at 65 um instead of 137 um and top_a's
+at 74 um instead of 131 um. That removed only about 4 fF of bot_a's ground and 2 fF of top_a's, because most of
+their ground comes from the capacitor units themselves. In run 17 the strap's Metal5 half (bot_a) ran over the
+Metal4 columns of B's units in slots 5 and 6. bot_a to bot_b rose from 0.19 to 0.77 fF and bot_a to top_b from 0.28
+to 0.59 fF, so carry_b got slightly worse. The first try of run 17, with the strap 5.0 um above the row, failed DRC
+(TM1.b) because the strap came within 1.58 um of the TopMetal1 straps of the units under it. Run 18 puts top_a on the
+strap's Metal5 half, next to those columns, and bot_a on TopMetal1 over it. At 5.5 um above the row bot_a's
+TopMetal1 was then 2.1 um from the TopMetal1 straps of B's units, which gave 1.18 fF from bot_a to top_b, so the
+strap went up to 8.5 um, where that coupling is 0.35 fF.
+
+Once we knew which couplings count (next section), the later variants were judged first on the extracted netlist
+alone, and only the kept one was simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant (extracted netlist only)
+     - carry_b group
+     - carry_a group
+   * - 18
+     - 1.85 fF
+     - 1.99 fF
+   * - 19. as 18 with sum on the last floating level instead of top_a (not kept)
+     - 1.86 fF
+     - 1.97 fF
+   * - new switches' source columns 1.2 um aside instead of 0.6 um
+     - 1.72 fF
+     - 1.93 fF
+   * - also 2.0 um aside (fails DRC M2.b and shorts vdd to vss, not kept)
+     - n/a
+     - n/a
+   * - A's strap over the row with a 2.6 um Metal5 half (not kept)
+     - 1.71 fF
+     - 2.12 fF
+   * - B's strap under the row 2 um lower
+     - 1.62 fF
+     - 1.93 fF
+   * - B's strap under the row 4 um lower (not kept, 0.03 fF for 2 um more height)
+     - 1.59 fF
+     - 1.93 fF
+   * - 20. 2 um lower and 6 um more before the compensation capacitor
+     - 1.28 fF
+     - 1.59 fF
+   * - 12 um more before the compensation capacitor (not kept, no change)
+     - 1.28 fF
+     - 1.59 fF
+   * - 3.0 um between floating levels (not kept, 5 fF less ground on sum but 0.07 fF more coupling)
+     - 1.35 fF
+     - 1.61 fF
+
+The step 2.0 um aside ran the stepped columns into the neighbouring devices' columns (DRC M2.b, and LVS found vdd
+shorted to vss). The 6 um gap cut inn to out from 0.46 to 0.15 fF, so the main coupling from inn to out was between
+the last offset-storage unit and the compensation capacitor, not at the CDS feedback switch. Stepping that switch's
+columns apart changed nothing.
+
+At tt, run 18 gives -0.45, -0.88, +1.00 and -2.27 mV and run 20 gives -0.45, -0.87, +0.74 and -2.03 mV. At the slow
+corner run 18 gives -0.35, -0.58, +0.87 and -1.90 mV and run 20 gives -0.35, -0.58, +0.64 and -1.68 mV.
+
+Couplings across the read
+-------------------------
+
+The ground on the floating nodes turned out to be a weak lever. We added 30 fF to ground on one node at a time in
+run 17's deck at the fast corner (carry_b -3.17 mV, carry_a +1.18 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to run 17's extracted netlist
+     - carry_a
+     - carry_b
+   * - 30 fF from top_a to ground
+     - +1.22 mV
+     - -3.34 mV
+   * - 30 fF from top_b to ground
+     - +1.32 mV
+     - -3.36 mV
+   * - 30 fF from bot_a to ground
+     - +1.20 mV
+     - -3.29 mV
+   * - 30 fF from bot_b to ground
+     - +1.28 mV
+     - -3.21 mV
+   * - 30 fF from sum to ground
+     - +1.20 mV
+     - -3.33 mV
+   * - 30 fF from inn to ground
+     - +1.17 mV
+     - -3.31 mV
+   * - 1 fF from sum to out
+     - +1.58 mV
+     - -3.56 mV
+   * - every coupling between sum, bot_a or inn and out, bot_b or top_b deleted (2.8 fF)
+     - +0.47 mV
+     - -2.07 mV
+
+That is about 6 uV per fF of ground against 0.4 mV per fF of coupling between the two sides of the previous read.
+Take carry_b. In the read before it (range_low), A is the new memory and B the old one. Sum, bot_a and inn hold still,
+while out, bot_b and top_b move by 0.36 V. Because inn holds its charge and the amplifier holds its voltage, sum is
+pinned too, so any charge that a coupling puts on sum, bot_a or inn ends up in memory A. B is tracked again before
+the carry_b read, but A is read next as the old memory with that charge on it. Coupling onto the top plates does
+not count in the same way, since the old memory's side of the read absorbs it. For carry_a the roles of the two
+memories swap.
+
+For carry_b the couplings that count are bot_a to bot_b, top_b and out, sum to bot_b, top_b and out, and inn to out.
+For carry_a they are bot_b to bot_a, top_a and out, sum to bot_a, top_a and out, and inn to out. They add up to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - carry_b group
+     - carry_a group
+     - largest terms
+   * - 16
+     - 2.04 fF
+     - 1.84 fF
+     - sum to bot_b 0.70 fF, sum to bot_a 0.60 fF, inn to out 0.50 fF
+   * - 17
+     - 2.79 fF
+     - 2.20 fF
+     - bot_a to bot_b 0.77 fF, sum to bot_b 0.70 fF, bot_a to top_b 0.59 fF
+   * - 18
+     - 1.85 fF
+     - 1.99 fF
+     - sum to bot_b 0.70 fF, top_a to bot_b 0.64 fF, sum to bot_a 0.51 fF
+   * - 20
+     - 1.28 fF
+     - 1.59 fF
+     - top_a to bot_b 0.64 fF, sum to bot_b 0.56 fF, sum to bot_a 0.45 fF
+
+Deleting groups from run 20's extracted netlist at the fast corner (carry_b -2.78 mV) shows what is left after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deleted from run 20's extracted netlist
+     - carry_a
+     - carry_b
+   * - ground of every floating node (about 190 fF)
+     - +0.63 mV
+     - -2.05 mV
+   * - the carry_b group (1.28 fF)
+     - +0.58 mV
+     - -2.27 mV
+   * - couplings of the floating nodes to the phase lines
+     - +0.62 mV
+     - -2.56 mV
+   * - every other coupling of a floating node, a memory's own plates aside
+     - +0.04 mV
+     - -2.44 mV
+
+Most of the ground sits in the capacitor units (top_b has 18 fF to ground with almost no track), so the routing
+cannot remove much more of it.
 
 What is left
 ------------
@@ -206,13 +382,21 @@ On run 8's netlist, deleting every coupling of bot_a and bot_b to nets other tha
 into offset: a CDS amplifier with folding sinks four times longer (64u/8u), which raises its open-loop gain at the
 fast corner from 49.7 to 60.9 dB, moved run 16's carry_b only from -3.18 to -3.07 mV and the schematic's from -0.98
 to -1.05 mV (offset bench at fast without mismatch, signoff sim on a copy of the project), so that change was not
-kept. The charge that the floating nodes' capacitance takes as their voltages move in a read is the more likely
-path. Memory A's unit in slot 7 still needs bot_a and top_a
-to run about 135 um along the channel, under memory B's switches. Shorter tracks for them, and less ground on sum,
-are the next steps.
+kept. The couplings across the read, in the section above, are the path that runs 17 to 19 found.
+
+Without mismatch, run 20's carry_b is -2.03 mV at tt, -1.68 mV at the slow corner and -2.78 mV at the fast corner.
+With run 16's mismatch spread (about 0.35 mV of 3 sigma) the row still fails at tt and fast. The deletions above put
+the floor of this drawing near -2.0 mV at the fast corner even if every routing coupling went, because the rest
+comes with the capacitor units and the switches. On the drawing we would still find where sum's 0.56 fF to bot_b
+sits (run 19 shows it is not the track crossings, so memory B's new switch and its neighbours are the suspects) and
+keep top_a rather than bot_a next to B's wiring wherever A's wiring passes it. A real cut in the carry term needs
+the schematic too, for example larger memories, since every coupling above counts against 1 pF.
 
 These figures come from signoff sim of the offset bench on merframe_core.toml without mismatch (runs 4 and 6 to 8
 at fast, runs 6, 8 and 11 to 13 at tt), from ngspice runs of the deck that signoff sim writes for the fast corner
 with the schematic or a run's extracted netlist in place of the core (the schematic row, runs 9 to 16 and the
 deletions), from signoff run of merframe_core.toml for the 30-sample bands, and from hand runs of the first
-drawing's extracted netlist with couplings deleted.
+drawing's extracted netlist with couplings deleted. Runs 16 again, 17, 18 and 20 come from signoff sim on
+merframe_core.toml without mismatch (fast, and tt and slow for runs 18 and 20), and the additions and deletions on
+runs 17 and 20 from ngspice runs of the deck that signoff sim wrote for each at the fast corner. The coupling groups
+were summed from each variant's extracted netlist (signoff run of merframe_core.toml with only drc, lvs and pex).

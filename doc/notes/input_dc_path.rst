@@ -29,8 +29,8 @@ What does not work yet
 ----------------------
 
 The trim (a PMOS steering pair feeding neg, a matched source feeding pos) and its Miller PI servo do not
-settle at every corner. Twelve attempts were made this time, each a variant of the study deck run at the three
-corners. The deck kept is attempt 26.
+settle at every corner. Twelve attempts were made first, each a variant of the study deck run at the three
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +41,8 @@ corners. The deck kept is attempt 26.
      - Result
    * - 17
      - Bleeders, undegenerated 40 pA steering pair, NMOS-input sense amplifier, 24-element integrator resistor
-     - tt settles with OUT1 160 mV above its target, about 0.5 pA of leakage into X times the resistor.
-       ff rails.
+     - tt settles with OUT1 160 mV above its target, as if about 0.5 pA entered X (much of it GMIN, see
+       below). ff rails.
    * - 18
      - PMOS-input sense amplifier, VOUT1 at 0.7 VREF
      - The trim saturates and OUT1 rests at the OTA's low rail, where its offset grows and keeps the trim
@@ -66,7 +66,8 @@ corners. The deck kept is attempt 26.
      - pos starts settled; the runaway remains.
    * - 24
      - PMOS switch on X instead of an NMOS
-     - The NMOS switch had put about 1 pA of gate current into X. X now holds, the runaway remains.
+     - X no longer moves off VOUT1, the runaway remains. (About 1 pA had seemed to enter X through the NMOS
+       switch; part of it was GMIN, see below.)
    * - 25
      - Degenerated steering pair (about 27 pS)
      - ff converges (-9 mV at 3 s). At tt and ss the trim device's source falls to neg's level and the loop
@@ -94,6 +95,54 @@ capacitor, which moves OUT1 by that offset divided by the proportional ratio C1/
 becomes about 80 mV). Each saturation (the trim device's headroom at ff, the three-element resistor above about
 60 mV) opens the loop into a state that it leaves only slowly or not at all.
 
+A second round of twenty attempts (29 to 48, all on the same deck, 4 s per corner, amp_rst held for 1 s so
+that pos starts settled) dealt with these causes one at a time. What made the difference:
+
+- ngspice's default GMIN of 1e-12 S inside the OSDI MOS models put 0.5 to 1 pA of current on X that the
+  devices do not carry. With ``gmin=1e-15`` the real currents at X are 10 to 90 fA (attempt 35). Every run
+  of a node held by a pseudo-resistor needs this option.
+- The trim is a pair of NMOS sinks with a 40 pA tail, and a matched 20 pA sink sits on pos, which gives
+  about 20 pA of range and keeps the trim device's headroom at ss and ff.
+- The sense amplifier has a PMOS input (0.15u/0.5u) with its drains held at VOUT1 by PMOS cascodes and the
+  same 100 nA bias in both modes, and the trim's reference copies its mirror diode, so the switch-over stores
+  no change of offset.
+- In reset, Cf's output plate is preset to VOUT1 (1.05 VREF, the middle of the OTA's high-gain range), the
+  trim gate is held at its centre and X on the sensed node; the holds are released 20 us after amp_rst.
+- The open switches on X and on the parked capacitor have their gates a diode below VOUT1. With their gates
+  on VOUT1 they conducted in subthreshold and shunted the 100 GOhm integrator resistor with about 0.2 GOhm at
+  ff, which made attempt 41 look settled while its ff loop had 10 degrees of margin at 34 Hz.
+- The integrator resistor's acquire bias is 30 nA instead of 300 nA.
+
+Attempt 45 is the deck kept (``doc/notes/study/input_dc_path.sh``). OUT1 against its target, from 10 ms after
+the acquire phase to 4 s, without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest error
+     - Error at 4 s
+     - Loop gain (attempt 46)
+   * - tt
+     - +18.9 mV
+     - +18.3 mV
+     - 76.6 degrees at 1.26 Hz, loop break carrying 6 fA
+   * - ss
+     - +11.1 mV
+     - +5.8 mV
+     - no settled operating point found for the .ac run
+   * - ff
+     - -39.4 mV at 0.3 s
+     - -6.8 mV
+     - 104 degrees at 0.88 Hz, loop break carrying 87 fA
+
+With 11 pA of extra current into neg, either sign (attempt 47), the trim reaches its balance at every corner
+(33.2 and 11.3 pA of its 40 pA at ff), but the acquire phase ends with the trim gate about 20 mV short of it, so
+OUT1 swings by 68 to 125 mV before the integral catches up. The 40 pF parked capacitor and about 1.5 uS of sense
+transconductance make the acquire loop too slow for large corrections, and the sense gain at ff is only about
+20 because the mirror's diode sits at 0.13 V there. The 18 mV at tt is about 55 fA of leakage at X (the sense
+gate and the closed PMOS switch) across the integrator resistor.
+
 The change was reviewed as the plan was (cases B1 to B9 in the design review). The review confirmed the
 bleeder levels and the normal-mode margin (73 degrees), and found the trim range at ff and 1.08 V short,
 the acquire mode's margin under 60 degrees, the switch leakage at X unbudgeted and the noise budget
@@ -102,12 +151,9 @@ understated (7.2 uVrms at ff once each bleeder's noise is taken at its real curr
 Next steps
 ----------
 
-- Keep OUT1 in the OTA's high-gain range: the planned OTA with the pair's drains near the gate potential,
-  and a trim strong enough that the switch-over error cannot push OUT1 below it.
-- Keep the sense amplifier's bias the same in both modes, and park the acquire capacitor on a follower of
-  X's own level instead of on VOUT1, so that the switch-over stores no offset change.
-- Larger bleeder elements (4u/8u) to halve their mismatch, and a trim range of at least 11 pA at ff,
-  1.08 V with the trim device's source clamped above neg.
-- An integrator resistor that stays linear over the OUT1 error that the acquire phase leaves.
-- Then the second stage (a bleeder pair on its inputs and the same trim), the bias from IBIAS, and the
-  steady bench in the channel.
+- A faster acquire loop: more sense transconductance in the acquire phase without changing the stored offset,
+  or a smaller parked capacitor, so that 11 pA of mismatch is corrected within the 50 frames.
+- More sense gain at ff (the mirror diode at 0.13 V limits it), and less leakage at X for the tt offset.
+- A settled operating point at ss for the loop-gain run (nodesets from the transient worked at tt and ff only).
+- Then real bias currents from IBIAS, the second stage (a bleeder pair on its inputs and the same trim), the
+  cells in the channel, and the steady, powerup and loops benches with ``gmin=1e-15``.

@@ -16,8 +16,7 @@ for corner in tt:27:1.2:typ:typ ss:0:1.08:wcs:wcs ff:70:1.32:bcs:bcs; do
     IFS=: read -r process temp vdd res cap <<< "$corner"
     printf '.lib %s/cornerMOSlv.lib mos_%s\n.lib %s/cornerCAP.lib cap_%s\n.lib %s/cornerRES.lib res_%s\n' \
         "$models" "$process" "$models" "$cap" "$models" "$res" > "$work/hdr_$process.sp"
-    sed -e "s/CORNER/$process/g; s/TEMP/$temp/; s/VDD/$vdd/g; s/TSTOP/3/g; s/VOUT1K/1.0/g; s/IREPA/300n/g" \
-        -e "s/ITAILA/100n/g; s/ITAIL/2.5n/g; s/WC2A/5.3u/g; s/WC2B/105u/g" \
+    sed -e "s/CORNER/$process/g; s/TEMP/$temp/; s/VDD/$vdd/g; s/TSTOP/4/g" \
         -e "s#\.\./\.\./\.\./cells/#$here/../../../cells/#g" \
         "$here/input_dc_path.sp" > "$work/study_$process.sp"
     sed -e "s/CORNER/$process/g; s/TEMP/$temp/" "$here/input_dc_path_elements.sp" > "$work/elements_$process.sp"
@@ -28,5 +27,5 @@ wait
 for process in tt ss ff; do
     echo "== $process"
     grep -E '^(g_wide|g_narrow|g_own|g_rint|leak_rint) ' "$work/elements_$process.log" || { echo "no figures in $work/elements_$process.log"; exit 1; }
-    grep -E '^(dpos_end|dout_|g_end|x_end|ibn|ibp|itr)' "$work/study_$process.log" || { echo "no measurements in $work/study_$process.log"; exit 1; }
+    grep -E '^[a-z0-9_]+ +=' "$work/study_$process.log" || { echo "no measurements in $work/study_$process.log"; exit 1; }
 done

@@ -2,6 +2,7 @@
 .include hdr_CORNER.sp
 .temp TEMP
 .include input_dc_path_parts.sp
+.options gmin=1e-15
 vref vref 0 0.45
 vlow vlow 0 0.35
 
