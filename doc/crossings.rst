@@ -8,8 +8,9 @@ hand with ``make crossings`` on the schematic, without mismatch. The passive cor
 mk/crossings.toml, which adds two corners to the sign-off configuration.
 
 The continuous path is judged by the gain bench, the feedback amplifiers by the loops bench and the core by
-the offset bench. The whole channel's shortest bench is the power bench, which runs through the 2 ms
-acquire phase in about 11 minutes, so the whole channel was not run at the crossings.
+the offset bench. The whole channel's shortest bench is the power bench, which runs the channel with its
+sequencer from reset through the 2 ms acquire phase to the first capture, about 13 minutes a crossing; it was
+run once at each crossing with ``signoff sim mk/crossings.toml power`` (schematic, no mismatch).
 
 Continuous path and loops
 -------------------------
@@ -89,3 +90,38 @@ Core
 
 The core holds the offset row at every crossing, with the carry read after a negative difference the worst
 as at the sign-off corners. These runs include the core's wire and plate estimates.
+
+Whole channel
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Analog supply current (uA)
+     - Power (uW)
+     - First capture (ms after reset)
+   * - ss, 1.08 V, 70 C
+     - 18.17
+     - 20.71
+     - 2.130
+   * - ff, 1.32 V, 0 C
+     - 18.94
+     - 26.32
+     - 2.130
+   * - ff, 1.08 V, 70 C
+     - 18.88
+     - 21.47
+     - 2.130
+   * - tt, passives bcs
+     - 18.55
+     - 23.45
+     - 2.130
+   * - tt, passives wcs
+     - 18.50
+     - 23.40
+     - 2.130
+
+The channel comes out of reset, runs its acquire phase and captures on time at every crossing, and its power
+stays near a quarter of the 100 uW row. The power bench does not read the frames, so the frame gain at the
+crossings is still open.
