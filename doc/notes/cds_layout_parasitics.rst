@@ -295,10 +295,10 @@ For carry_a they are bot_b to bot_a, top_a and out, sum to bot_a, top_a and out,
      - carry_b group
      - carry_a group
      - largest terms
-   * - 16
-     - 2.04 fF
-     - 1.84 fF
-     - sum to bot_b 0.70 fF, sum to bot_a 0.60 fF, inn to out 0.50 fF
+   * - 16 (committed)
+     - 1.90 fF
+     - 1.69 fF
+     - sum to bot_b 0.70 fF, sum to bot_a 0.60 fF, inn to out 0.46 fF
    * - 17
      - 2.79 fF
      - 2.20 fF
@@ -384,8 +384,9 @@ fast corner from 49.7 to 60.9 dB, moved run 16's carry_b only from -3.18 to -3.0
 to -1.05 mV (offset bench at fast without mismatch, signoff sim on a copy of the project), so that change was not
 kept. The couplings across the read, in the section above, are the path that runs 17 to 19 found.
 
-Without mismatch, run 20's carry_b is -2.03 mV at tt, -1.68 mV at the slow corner and -2.78 mV at the fast corner.
-With run 16's mismatch spread (about 0.35 mV of 3 sigma) the row still fails at tt and fast. The deletions above put
+Run 20 still misses core_offset, though by less. With 30 mismatch samples its band is -2.21 to -1.88 mV at tt,
+-1.80 to -1.59 mV at the slow corner and -3.11 to -2.53 mV at the fast corner, again always from carry_b, while the
+other three reads stay between -1.27 and +0.91 mV. The slow corner is now inside the row. The deletions above put
 the floor of this drawing near -2.0 mV at the fast corner even if every routing coupling went, because the rest
 comes with the capacitor units and the switches. On the drawing we would still find where sum's 0.56 fF to bot_b
 sits (run 19 shows it is not the track crossings, so memory B's new switch and its neighbours are the suspects) and
@@ -398,5 +399,7 @@ with the schematic or a run's extracted netlist in place of the core (the schema
 deletions), from signoff run of merframe_core.toml for the 30-sample bands, and from hand runs of the first
 drawing's extracted netlist with couplings deleted. Runs 16 again, 17, 18 and 20 come from signoff sim on
 merframe_core.toml without mismatch (fast, and tt and slow for runs 18 and 20), and the additions and deletions on
-runs 17 and 20 from ngspice runs of the deck that signoff sim wrote for each at the fast corner. The coupling groups
-were summed from each variant's extracted netlist (signoff run of merframe_core.toml with only drc, lvs and pex).
+runs 17 and 20 from ngspice runs of the deck that signoff sim wrote for each at the fast corner. Run 20's 30-sample
+bands come from signoff run of merframe_core.toml, which also passed DRC, LVS, extraction and the planted fault. The
+coupling groups were summed from each variant's extracted netlist (signoff run of merframe_core.toml with only drc,
+lvs and pex).
