@@ -44,6 +44,8 @@ xcore out2 out outref vref ib_cds
 cprobe out2 0 1p
 
 
+.include include/operating_point_ties.sp
+
 .control
 set num_threads=1
 op
@@ -57,6 +59,6 @@ let flp_khz = flp_hz/1000
 echo "flp_khz = $&flp_khz"
 .endc
 
-.include include/operating_point_ties.sp
+.include include/operating_point_ties_report.sp
 
 .end

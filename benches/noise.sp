@@ -47,6 +47,8 @@ cprobe out2 0 1p
 * temperature for the kT/C estimate
 btemp kelvin 0 v=temper+273.15
 
+.include include/operating_point_ties.sp
+
 .control
 set num_threads=1
 op
@@ -81,6 +83,6 @@ let vn_uvrms = sqrt(noise2.vn_cont_uvrms^2 + vn_ktc_uvrms^2)
 echo "vn_uvrms = $&vn_uvrms"
 .endc
 
-.include include/operating_point_ties.sp
+.include include/operating_point_ties_report.sp
 
 .end

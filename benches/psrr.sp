@@ -44,6 +44,8 @@ xcore out2 out outref vref ib_cds
 cprobe out2 0 1p
 
 
+.include include/operating_point_ties.sp
+
 .control
 set num_threads=1
 op
@@ -58,6 +60,6 @@ let psrr_db = 20*log10(ac1.signal/supply)
 echo "psrr_db = $&psrr_db"
 .endc
 
-.include include/operating_point_ties.sp
+.include include/operating_point_ties_report.sp
 
 .end

@@ -139,13 +139,24 @@ def instance_lines(netlist, name):
     return found
 
 
-def continuous_path(gain_deck):
-    """The gain deck's circuit: its title, includes and control block dropped."""
+def continuous_path(gain_deck, bench_folder=ROOT / "benches"):
+    """The gain deck's circuit: its title, cell includes and control block dropped, its own includes inlined."""
     body = gain_deck.split("\n", 1)[1]
     if ".control" not in body:
         raise MeasurementError("the gain deck has no control block")
     body = body.split(".control")[0]
-    return "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include")) + "\n"
+    lines = []
+    for line in body.splitlines():
+        if not line.lower().startswith(".include"):
+            lines.append(line)
+            continue
+        target = line.split(None, 1)[1].strip()
+        if target.startswith("include/"):
+            path = bench_folder / target
+            if not path.is_file():
+                raise MeasurementError(f"the gain deck includes {target}, which is missing")
+            lines.extend(path.read_text().splitlines())
+    return "\n".join(lines) + "\n"
 
 
 def without_preamp(circuit, out1_level):

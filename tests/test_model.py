@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from merframe.model import (ctest_over_cin, has_acquire_mode, ktc_difference_vrms, memory_capacitance, passband, run_model_tone,
+from merframe.model import (continuous_path, ctest_over_cin, has_acquire_mode, ktc_difference_vrms, memory_capacitance, passband, run_model_tone,
                             tone_amplitude, with_acquire, without_preamp, write_parameters)
 from merframe.records import MeasurementError
 
@@ -110,3 +110,35 @@ def test_acquire_mode_only_with_acquire_ports():
     assert not has_acquire_mode(".subckt preamp in ref out1 amp_rst amp_rst_b vdd vss\n")
     with pytest.raises(MeasurementError):
         has_acquire_mode(".subckt second_stage in out2 vdd vss\n")
+
+
+GAIN_DECK = """title
+.include ../cells/preamp.sp
+vsupply supply 0 1.2
+.include include/ties.sp
+.control
+op
+.endc
+.include include/report.sp
+.end
+"""
+
+
+def test_continuous_path_inlines_the_bench_includes(tmp_path):
+    (tmp_path / "include").mkdir()
+    (tmp_path / "include" / "ties.sp").write_text("lhold a b 1e20\n")
+    (tmp_path / "include" / "report.sp").write_text("should not appear\n")
+    circuit = continuous_path(GAIN_DECK, tmp_path)
+    assert "lhold a b 1e20" in circuit
+    assert "vsupply supply 0 1.2" in circuit
+    assert "preamp.sp" not in circuit and "title" not in circuit and "should not appear" not in circuit
+
+
+def test_continuous_path_refuses_a_missing_include(tmp_path):
+    with pytest.raises(MeasurementError):
+        continuous_path(GAIN_DECK, tmp_path)
+
+
+def test_continuous_path_refuses_a_deck_without_control(tmp_path):
+    with pytest.raises(MeasurementError):
+        continuous_path("title\nv1 a 0 1\n.end\n", tmp_path)
