@@ -94,7 +94,8 @@ The figures below come from sign-off's run in `.ci/run` on a clean clone of comm
 rows are on the schematic with estimated wire loads; the core's own row is on its extracted layout. Rows
 marked missed are not met, and signoff/pending gives the reason for each. The continuous path's rows (gain,
 pass band, noise, supply rejection, loop margins) are taken with 1e20 H ties on the pseudo-resistor nodes,
-which carry the input pair's gate current, so they describe the state just after a reset.
+which carry the input pair's gate current (the gain, noise and psrr benches print it: about 87 pA on each
+preamplifier input at tt and 317 pA at fast), so they describe the state just after a reset.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
