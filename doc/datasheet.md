@@ -90,7 +90,7 @@ The difference of the two results cancels VREF and the CDS amplifier's offset.
 
 ## Results
 
-The figures below come from sign-off's run in `.ci/run` on a clean clone of commit 80ac196. The channel's
+The figures below come from sign-off's run in `.ci/run` on a clean clone of commit 4d26e6d. The channel's
 rows are on the schematic with estimated wire loads; the core's own row is on its extracted layout. Rows
 marked missed are not met, and signoff/pending gives the reason for each. The continuous path's rows (gain,
 pass band, noise, supply rejection, loop margins) are taken with 1e20 H ties on the pseudo-resistor nodes,
@@ -100,24 +100,24 @@ preamplifier input at tt and 317 pA at fast), so they describe the state just af
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Midband gain at 1 kHz, second-stage output loaded by the core | at least 53, at most 55 | 54.651 | dB | slow | 53.722 | 54.651 | met on the schematic |
-| High-pass corner | at most 5 | 20.458 | Hz | fast | 0.26767 | 20.458 | missed on the schematic |
-| High-pass corner, stretch | at most 1 | 20.458 | Hz | fast | 0.26767 | 20.458 | missed on the schematic (stretch) |
+| High-pass corner | at most 5 | 20.576 | Hz | fast | 0.26147 | 20.576 | missed on the schematic |
+| High-pass corner, stretch | at most 1 | 20.576 | Hz | fast | 0.26147 | 20.576 | missed on the schematic (stretch) |
 | Low-pass corner | at least 5, at most 12 | 7.5364 | kHz | slow | 7.5364 | 8.1864 | met on the schematic |
-| Input-referred noise, 10 Hz to 10 kHz, .noise plus the frame difference's kT/C estimate | at most 8 | 52.415 | uVrms | fast | 17.532 | 52.415 | missed on the schematic |
-| Input-referred noise, stretch | at most 5 | 52.415 | uVrms | fast | 17.532 | 52.415 | missed on the schematic (stretch) |
-| Input-referred supply rejection at 1 kHz, second-stage output | at least 50 | 86.585 | dB | fast | 86.585 | 100.64 | met on the schematic |
-| CDS residual offset, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | -1.3503 | mV | fast, 3sigma of 30 samples | -1.3503 | -0.29012 | met on the schematic |
-| Test-mode gain from two TEST_IN levels, against the gain for the same step at the signal input | at least -3, at most 3 | 0.5589 | % | fast | -0.374 | 0.5589 | met on the schematic |
+| Input-referred noise, 10 Hz to 10 kHz, .noise plus the frame difference's kT/C estimate | at most 8 | 52.42 | uVrms | fast | 17.533 | 52.42 | missed on the schematic |
+| Input-referred noise, stretch | at most 5 | 52.42 | uVrms | fast | 17.533 | 52.42 | missed on the schematic (stretch) |
+| Input-referred supply rejection at 1 kHz, second-stage output | at least 50 | 86.589 | dB | fast | 86.589 | 100.63 | met on the schematic |
+| CDS residual offset, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | -1.3602 | mV | fast, 3sigma of 30 samples | -1.3602 | -0.24643 | met on the schematic |
+| Test-mode gain from two TEST_IN levels, against the gain for the same step at the signal input | at least -3, at most 3 | 0.5573 | % | fast | -0.3741 | 0.5573 | met on the schematic |
 | Analog supply power | at most 100 | 23.428 | uW | tt | 23.428 | 23.428 | met on the schematic |
-| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz, typical | at least 53.5, at most 54.5 | 54.317 | dB | tt | 54.317 | 54.317 | met on the schematic |
-| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz | at least 53, at most 55 | 52.959 | dB | fast | 52.959 | 54.43 | missed on the schematic |
-| Preamplifier loop phase margin | at least 60 | 92.991 | deg | fast | 92.991 | 98.405 | met on the schematic |
+| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz, typical | at least 53.5, at most 54.5 | 54.316 | dB | tt | 54.316 | 54.316 | met on the schematic |
+| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz | at least 53, at most 55 | 52.938 | dB | fast | 52.938 | 54.442 | missed on the schematic |
+| Preamplifier loop phase margin | at least 60 | 92.992 | deg | fast | 92.992 | 98.405 | met on the schematic |
 | Second-stage loop phase margin | at least 60 | 92.622 | deg | slow | 92.622 | 93.769 | met on the schematic |
-| CDS amplifier loop phase margin, read phase | at least 60 | 82.057 | deg | slow | 82.057 | 88.402 | met on the schematic |
+| CDS amplifier loop phase margin, read phase | at least 60 | 82.046 | deg | slow | 82.046 | 88.399 | met on the schematic |
 | Phase margin of the preamplifier's leakage servo loops, the worst of them | at least 60 |  | deg |  |  |  | not measured |
 | Phase margin of the second stage's leakage servo loop | at least 60 |  | deg |  |  |  | not measured |
 | Midband gain at 1 kHz at the second-stage output after power-up from 0 V and the servos' settling | at least 53, at most 55 |  | dB |  |  |  | not measured |
-| Model gain at 1 kHz less the transistors' gain | at least -0.3, at most 0.3 | 0.0235 | dB | slow | 0.0012 | 0.0235 | met on the schematic |
+| Model gain at 1 kHz less the transistors' gain | at least -0.3, at most 0.3 | 0.0238 | dB | slow | 0.0012 | 0.0238 | met on the schematic |
 | Self-checking sequencer bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -128,7 +128,7 @@ Drawn and extracted core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CDS residual offset of the extracted core alone, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | -5.7643 | mV | fast, 3sigma of 30 samples | -5.7643 | -3.268 | missed |
+| CDS residual offset of the extracted core alone, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | -3.1134 | mV | fast, 3sigma of 30 samples | -3.1134 | -1.5931 | missed |
 
 The full-scale tone (1 mVpp at 9.5 kHz, `make fullscale`, schematic) reads a frame gain of 50.65, 50.32 and
 49.28 dB at tt, slow and fast. OUT2 swings +0.176/−0.209, +0.192/−0.171 and +0.065/−0.280 V about VREF, so
