@@ -43,7 +43,6 @@ xcore out2 out outref vref ib_cds
 * probe on OUT2
 cprobe out2 0 1p
 
-
 .include include/operating_point_ties.sp
 
 .control

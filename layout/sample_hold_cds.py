@@ -125,8 +125,8 @@ class Drawing:
 
 # transistors
 
-# Switches whose two channel terminals both drop to floating tracks. Their source column steps 0.6 um to the left
-# first, which cuts the coupling between the two columns to about a third.
+# Switches whose two channel terminals both drop to floating tracks. Their source column steps 1.2 um to the left
+# first, which cuts the coupling between the two columns.
 SPREAD = {"xnew_a_n", "xnew_a_p", "xnew_b_n", "xnew_b_p", "xtrack_top_a_n", "xtrack_top_a_p"}
 
 
