@@ -40,7 +40,7 @@ vlevel test_source monitor pwl(0 30m {level_change_at} 30m {level_change_at + 1u
 rtest test_source test_in 1k
 
 xchannel in ref test_in ibias out2 out outref a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old
-+ cds_rst test_sel amp_rst acquire vdd vss channel
++ cds_rst test_sel amp_rst servo_hold acquire vdd vss channel
 
 .control
 set num_threads=1

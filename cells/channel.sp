@@ -1,9 +1,9 @@
 * merframe channel
 .subckt channel in ref test_in ibias out2 out outref
-+ a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old cds_rst test_sel amp_rst acquire vdd vss
++ a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old cds_rst test_sel amp_rst servo_hold acquire vdd vss
 
-* The sequencer's acquire output is for the summing nodes' leakage servos, which this input stage does not
-* have yet, so it ends at the port.
+* The sequencer's servo_hold and acquire outputs are for the summing nodes' leakage servos, which this input
+* stage does not have yet, so they end at the port.
 xbias ibias ib_pre ib_st2 ib_cds vref outref vdd vss bias_distribution
 xpreamp in ref test_in out1 vref ib_pre test_sel_d test_sel_b amp_rst_d amp_rst_b vdd vss preamp
 xstage2 out1 out2 vref ib_st2 amp_rst_d amp_rst_b vdd vss second_stage

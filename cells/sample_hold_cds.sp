@@ -28,10 +28,14 @@ xrst_bot_a_p bot_a a_rst_b outref vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051
 
 * read switches
 * The old memory's bottom plate faces out and the new one's faces sum, and the top plates are joined.
+* The new switches' channel charge sets the read offset. With halves like the old switches' the drawn cell reads
+* about 1 mV low, so the PMOS halves are wide and the NMOS halves narrow, which puts the plain offset about 0.3 mV
+* above zero. B's PMOS is wider than A's because the drawing gives the reads in which B is new another 0.4 mV of
+* negative offset.
 xold_a_n bot_a a_old out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xold_a_p bot_a a_old_b out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnew_a_n bot_a a_new sum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnew_a_p bot_a a_new_b sum vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xnew_a_n bot_a a_new sum vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xnew_a_p bot_a a_new_b sum vdd sg13_lv_pmos w=1.21u l=0.13u ng=1 as=0.4114p ad=0.4114p ps=3.1u pd=3.1u
 
 * memory B
 xcb1 top_b bot_b cap_cmim w=14.85u l=14.85u
@@ -55,8 +59,8 @@ xrst_bot_b_p bot_b b_rst_b outref vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051
 * read switches
 xold_b_n bot_b b_old out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xold_b_p bot_b b_old_b out vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnew_b_n bot_b b_new sum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnew_b_p bot_b b_new_b sum vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xnew_b_n bot_b b_new sum vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xnew_b_p bot_b b_new_b sum vdd sg13_lv_pmos w=1.29u l=0.13u ng=1 as=0.4386p ad=0.4386p ps=3.26u pd=3.26u
 
 * top-plate join
 * Two gates in parallel close the join in either read polarity without decoding the phases.

@@ -13,8 +13,12 @@ topology), and a reviewer who saw only the specification, the plan and that chan
 hand with three .op runs. Its findings are cases C1 to C8. A study of a different input DC path (bleeders
 on pos and neg, a steering trim on neg with a Miller PI servo, see the note on the input DC path) went to a
 reviewer who saw only the specification, the plan, that change and the limits, and who worked it with .op
-and .dc runs of kit devices and hand loop models. Its findings are cases B1 to B9. The study is not in the
-channel, so none of them is covered by a sign-off row yet.
+and .dc runs of kit devices and hand loop models. Its findings are cases B1 to B9. The study then became two
+cells (the leakage servo and its bias from IBIAS), the second stage moved to the 1 pF unit with its own servo,
+and the sequencer gained servo_hold. That change went to a reviewer who saw only the specification, the plan,
+a description of the change and the limits, and who worked it with small .op, .dc and .noise runs of kit
+devices and hand calculations. Its findings are cases D1 to D8. The cells are in the channel only on the
+branch input-stage, so none of the B and D cases is covered by a sign-off row yet.
 Each row gives the failing case, its severity, what the design does about it and the run that covers it.
 
 .. list-table::
@@ -343,3 +347,57 @@ Each row gives the failing case, its severity, what the design does about it and
      - minor
      - Accepted for the hpf budget; the 1 Hz stretch row would be missed.
      - Row hpf, not run on this path yet.
+   * - D1
+     - At the end of the acquire phase C2b's parked plate leaves VOUT1. The reviewer took g to be forced to
+       VOUT1, a jump of 0.17 to 0.42 V that steers 182 to 295 pA into the trim and drives OUT1 to its rail
+       within 1 ms.
+     - serious
+     - Not reproduced. The parked plate returns to x, which the sense loop holds at VOUT1 within the sense
+       amplifier's offset, so C2b keeps its charge and g does not move. The block decks hold OUT1 within 17 mV
+       from 10 ms after the acquire phase at every corner, and with 11 pA of extra current into neg.
+     - Block decks (note on the leakage servo cells, attempts 76 and 79); the steady bench on the branch prints
+       the drift over the 10 ms after the acquire phase (-3.0 mV at fast).
+   * - D2
+     - The second stage's servo in the acquire mode has 41, 54 and 30 degrees of margin at tt, ss and ff,
+       against the 60 of row pm_servo_stage2.
+     - serious
+     - Not fixed. Attempts 66 to 78 found no capacitor set that meets 60 degrees in both modes.
+     - Block decks; row pm_servo_stage2 is pending.
+   * - D3
+     - At ff, 1.32 V and 70 C each bleeder carrying 290 pA makes as much current noise as 645 pA of shot
+       current, which puts the input-referred noise at 8.0 uVrms (7.0 with the 170 pA of gate current that the
+       reviewer simulated).
+     - serious
+     - Not fixed. The noise bench on the branch runs with the bleeders carrying their real current.
+     - Row noise, pending; not run on the branch yet.
+   * - D4
+     - At ff, 1.08 V and 70 C OUT1 tops out near 0.56 to 0.59 V, while VOUT1 plus full scale plus the sense
+       amplifier's 3 sigma offset needs 0.557 V.
+     - moderate
+     - Not fixed. A lower VOUT1 and a larger sense pair are the suggested fix.
+     - Crossing ff, 1.08 V, 70 C; not run on the branch yet.
+   * - D5
+     - pos has no reset switch and below VREF its bleeder supplies 55 to 60 pA at most, so from power-up pos
+       takes 0.26 to 1.4 s to reach its level and the acquire phase learns the wrong trim.
+     - moderate
+     - Not fixed. An NMOS reset switch on pos leaks 0.05 to 0.16 pA, but releases pos with a 0.1 s time constant
+       (note on the input DC path).
+     - Row powerup, pending.
+   * - D6
+     - A PMOS hold switch on x would push 0.43 pA into x at ff, more than the integrator resistor can return
+       (0.14 to 0.31 pA).
+     - moderate
+     - The hold switch on x is NMOS only. The PMOS on x joins C2b and is closed in the normal mode.
+     - cells/leakage_servo.sp.
+   * - D7
+     - At ss, 1.08 V and 0 C the sense amplifier's pair needs 0.474 to 0.492 V of VSG, which leaves 0.115 to
+       0.134 V for its tail.
+     - minor
+     - The tail is a single device; its saturation margin at ss is +18 mV in the block deck.
+     - Block decks (attempt 61 onward).
+   * - D8
+     - The cascaded servo loops put the high-pass corner at 3.2 to 4.6 Hz, close to the 5 Hz row.
+     - minor
+     - Accepted. The gain bench on the branch gives 2.50 Hz at tt and 4.92 Hz at fast; the 1 Hz stretch row is
+       missed.
+     - Row hpf on the branch (signoff sim of the gain bench at tt and fast).

@@ -30,9 +30,8 @@ TRACK_PITCH = 0.5
 SLOT_GAP = 1.2
 WELL_GAP = 2.0
 UNIT_PITCH = 18.0
-# height of the strap over the row above the capacitors' top edge, and the room left for it under the channel
-STRAP_RISE = 8.5
-STRAP_ROOM = 11.0
+# room between the channel and the capacitors' top edge
+CAPACITOR_GAP = 11.0
 COMP_GAP = 6.0
 # Nets on tracks over the row, with their heights over the memory switches (None: over the whole row).
 OVER_ROW = {"top_b": 2.0, "out": None}
@@ -228,28 +227,6 @@ def strap_under(drawing, first, last, top, side):
                               plate - 0.9))
 
 
-def strap_over(drawing, first, last, top, side):
-    """Joins two units of one memory between the row and the channel, MINUS on TopMetal1 over PLUS on Metal5.
-
-    The other memory's Metal4 columns pass under this strap, so the layer next to them carries the top plate. That
-    coupling then lands on the joined top plates, which the old memory's side of the read drives, instead of on the
-    bottom plate that joins sum.
-    """
-    level = top + STRAP_RISE
-    plus = [snap(x + 0.3 * side) for x in (first, last)]
-    minus = [snap(x + 0.75 * side) for x in (first, last)]
-    for x in plus:
-        drawing.shape(TOPMETAL1, box(x - 0.82, top - 1.0, x + 0.82, top + 2.6))
-        drawing.via("Metal5", "TopMetal1", x, top + 1.8)
-        drawing.shape(METAL5, box(x - 0.31, top + 1.5, x + 0.31, level))
-    for x in minus:
-        drawing.shape(METAL5, box(x - 0.31, top, x + 0.31, top + 3.0))
-        drawing.via("Metal5", "TopMetal1", x, top + 2.7)
-        drawing.shape(TOPMETAL1, box(x - 0.82, top + 1.9, x + 0.82, level + 0.82))
-    drawing.shape(METAL5, box(plus[0] - 0.82, level - 0.82, plus[1] + 0.82, level + 0.82))
-    drawing.shape(TOPMETAL1, box(minus[0] - 0.82, level - 0.82, minus[1] + 0.82, level + 0.82))
-
-
 # The nodes that float in a read take the tracks nearest the row, so that their columns stay short beside the gate
 # columns, with grounded shields between the levels and one between the row and the channel. inn shares the first
 # level with bot_a, which ends before the CDS switches start. out runs on its own track over the row, away from all
@@ -356,17 +333,16 @@ def build(top, mos, mims, ports):
     side = size_um(mims[memory["a"][0]][1]["w"])
 
     # The B unit in slot 1 sits under memory A's switches, so it joins its neighbour in slot 5 under the row
-    # instead of rising to the channel there. The A unit in slot 7 sits under memory B's switches and joins slot 3
-    # over the row, which keeps bot_a and top_a out of the channel past the join.
+    # instead of rising to the channel there. The A unit in slot 7 rises under B's switches, because a strap to
+    # slot 3 over the row crosses B's columns and gave slightly more carry.
     for index, letter in enumerate("dbaadbbad"):
         x = index * UNIT_PITCH
         nodes = mims[memory[letter].pop(0)][0] if letter != "d" else ("vss", "vss")
-        place_mim(drawing, x, top, nodes, side, rise=index not in (1, 7))
+        place_mim(drawing, x, top, nodes, side, rise=index != 1)
         # where A meets B, and at the end of the guard under the strap
         if index in (1, 4, 6):
             guard(drawing, x + (side + UNIT_PITCH) / 2, top, side)
     strap_under(drawing, 1 * UNIT_PITCH, 5 * UNIT_PITCH, top, side)
-    strap_over(drawing, 3 * UNIT_PITCH, 7 * UNIT_PITCH, top, side)
     x = 9 * UNIT_PITCH
     for prefix in ("xcos", "xcomp"):
         # out's plate kept well away from inn's, since out swings in a read and inn must hold its charge
@@ -392,7 +368,7 @@ def main(argv):
 
     # the channel's depth sets where the capacitors start, so the cell is drawn twice
     _, bottom = build(-100.0, mos, mims, ports)
-    drawing, _ = build(bottom - 2 * TRACK_PITCH - STRAP_ROOM, mos, mims, ports)
+    drawing, _ = build(bottom - 2 * TRACK_PITCH - CAPACITOR_GAP, mos, mims, ports)
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
 

@@ -12,7 +12,7 @@ STDCELL_SPICE := $(STDCELL_DIR)/spice/sg13g2_stdcell.spice
 
 SEQUENCER_RTL := rtl/sequencer.sv
 SEQUENCER_PORTS := clk strobe test_en rst_n a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old \
-	cds_rst test_sel amp_rst acquire vdd vss
+	cds_rst test_sel amp_rst servo_hold acquire vdd vss
 
 # Scan, hold and clock-gating cells stay out of the netlist
 DONT_USE := -dont_use *sdf* -dont_use *sighold* -dont_use *lgcp* -dont_use *dlygate*

@@ -8,7 +8,7 @@
   logic test_en = 1'b0;
   logic rst_n = 1'b0;
   logic a_bot, a_track, a_rst, a_new, a_old, b_bot, b_track, b_rst, b_new, b_old, cds_rst, test_sel, amp_rst;
-  logic acquire;
+  logic servo_hold, acquire;
 
   real pins_v = 0.0;
   real test_v = 0.0;

@@ -25,6 +25,7 @@ module sequencer (
   output logic cds_rst,
   output logic test_sel,
   output logic amp_rst,
+  output logic servo_hold,
   output logic acquire
 );
 
@@ -40,10 +41,12 @@ module sequencer (
   localparam logic [6:0] CYCLE_AFTER_RESET = 7'd60;
 
   // Startup count after release. amp_rst falls at count 128, one frame, and acquire follows half a period
-  // later for 6400 cycles (50 frames, 2 ms) whether STROBE comes or not.
+  // later for 6400 cycles (50 frames, 2 ms) whether STROBE comes or not. servo_hold keeps the servos'
+  // integrators on their reset levels for 64 cycles (20 us) after amp_rst, while the release settles.
   // Every whole-channel bench runs through the acquire phase, which costs about 20 minutes of CPU at
   // 0.6 s per simulated microsecond, so the count is a bench-time figure as well as a servo one.
   localparam logic [12:0] AMP_RESET_END  = 13'd128;
+  localparam logic [12:0] SERVO_HOLD_END = AMP_RESET_END + 13'd64;
   localparam logic [12:0] ACQUIRE_CYCLES = 13'd6400;
   localparam logic [12:0] ACQUIRE_END    = AMP_RESET_END + ACQUIRE_CYCLES;
 
@@ -132,9 +135,11 @@ module sequencer (
     if (!run_n) begin
       startup_count <= 13'd0;
       amp_rst       <= 1'b1;
+      servo_hold    <= 1'b1;
     end else begin
       startup_count <= startup_count_next;
       amp_rst       <= (startup_count_next < AMP_RESET_END);
+      servo_hold    <= (startup_count_next < SERVO_HOLD_END);
     end
 
   // Rising-edge phases

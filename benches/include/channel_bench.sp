@@ -31,7 +31,7 @@ vrst rst_source 0 pwl(0 0 {release_at} 0 {release_at + 1n} {vdd})
 rrst rst_source rst_n 100
 
 xsequencer clk strobe test_en rst_n a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old
-+ cds_rst test_sel amp_rst acquire vdd vss sequencer_cosim
++ cds_rst test_sel amp_rst servo_hold acquire vdd vss sequencer_cosim
 
 * pin loads: the array's column lines on OUT and OUTREF, a probe on OUT2
 cload_out out vss 2p

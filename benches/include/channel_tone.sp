@@ -12,4 +12,4 @@ vtest test_source 0 0.45
 rtest test_source test_in 1k
 
 xchannel in ref test_in ibias out2 out outref a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old
-+ cds_rst test_sel amp_rst acquire vdd vss channel
++ cds_rst test_sel amp_rst servo_hold acquire vdd vss channel

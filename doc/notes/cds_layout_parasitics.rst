@@ -75,7 +75,7 @@ carries. Three details of the drawing deal with it:
   cuts the coupling between their two columns (sum and a bottom plate, or top_a and mid_a) to about a third.
 
 The rows below continue the table above at the fast corner, where carry_b is worst. Each row keeps the previous
-one's drawing unless it says otherwise. Run 20 is the one drawn now.
+one's drawing unless it says otherwise. Run 20 was the drawing until runs 21 to 32 below.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +403,250 @@ runs 17 and 20 from ngspice runs of the deck that signoff sim wrote for each at 
 bands come from signoff run of merframe_core.toml, which also passed DRC, LVS, extraction and the planted fault. The
 coupling groups were summed from each variant's extracted netlist (signoff run of merframe_core.toml with only drc,
 lvs and pex).
+
+Where run 20's carry comes from
+-------------------------------
+
+Before drawing again we split each read of run 20 into the difference that the two memories hold when the read
+starts and what the read adds to it. For this we added measures of the voltage across each memory to the deck that
+signoff sim writes for the fast corner. Memory A, which is new in range_low, gains +0.78 mV between the start of
+that read and 1 us after its end, and it takes that charge into carry_b as the old memory. B gains -1.51 mV in
+range_high in the same way. What carry_b adds on top of the held difference is -2.12 mV, against -1.62 mV in
+offset_b and -0.57 mV in the reads in which A is new.
+
+Two things in that split were new to us:
+
+* The new memory also picks up charge after its read. When the read ends, both plates of A float while B's bottom
+  plate goes back from out to OUTREF and out goes back to its reset level. A coupling from top_a to bot_b then
+  moves A by about half as much as a coupling from sum to bot_b does during the read. So the top plate is not a
+  safe neighbour for the other memory's bottom plate after all, and the carry group of the section above misses
+  these terms.
+* The summing node moves in a range read at the fast corner. With out at 0.18 V, the NMOS cascode of the CDS
+  amplifier has 75 mV across it and its sink 100 mV, so the gain is low there. In range_low inn rises by 2.2 mV and
+  sum by 3.4 mV, against 0.13 mV and 0.25 mV in offset_b. The ground on the summing side (about 70 fF with the
+  bench's estimates) and the change in the input pair's gate charge then put roughly 0.6 fC on the new memory. The
+  schematic has the same motion but much less ground there.
+
+Deleting groups from run 20's extracted netlist at the fast corner gave the figures below. The last column is A's
+change over range_low, measured as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deleted from run 20's extracted netlist
+     - offset_a
+     - offset_b
+     - carry_a
+     - carry_b
+     - A's change in range_low
+   * - nothing (run 20)
+     - -0.65 mV
+     - -1.06 mV
+     - +0.77 mV
+     - -2.78 mV
+     - +0.78 mV
+   * - every coupling of bot_b except to vss and top_b
+     - -0.66 mV
+     - -0.92 mV
+     - +0.44 mV
+     - -2.13 mV
+     - +0.39 mV
+   * - every coupling of bot_a except to vss and top_a
+     - -0.79 mV
+     - -0.97 mV
+     - +0.27 mV
+     - -2.53 mV
+     - +0.55 mV
+   * - sum to bot_a and sum to bot_b
+     - -0.64 mV
+     - -1.07 mV
+     - +0.61 mV
+     - -2.56 mV
+     - +0.57 mV
+   * - top_a to bot_b and top_b to bot_a
+     - -0.64 mV
+     - -1.05 mV
+     - +0.44 mV
+     - -2.44 mV
+     - +0.56 mV
+   * - every coupling among the floating nodes and out, except a memory's own plates and inn to sum
+     - -0.62 mV
+     - -1.03 mV
+     - +0.04 mV
+     - -2.02 mV
+     - +0.17 mV
+   * - couplings of the floating nodes to the phase lines
+     - -0.77 mV
+     - -0.85 mV
+     - +0.62 mV
+     - -2.56 mV
+     - +0.74 mV
+   * - couplings of the floating nodes to outref, vref, in, mid_a and mid_b
+     - -0.64 mV
+     - -1.06 mV
+     - +0.57 mV
+     - -2.70 mV
+     - +0.78 mV
+   * - couplings of the floating nodes to the amplifier's internal nodes
+     - -0.64 mV
+     - -1.06 mV
+     - +0.77 mV
+     - -2.76 mV
+     - +0.76 mV
+   * - ground of every floating node
+     - -0.55 mV
+     - -0.86 mV
+     - +0.63 mV
+     - -2.08 mV
+     - +0.51 mV
+   * - every coupling of a floating node except to vss, vdd and its own plate (inn to sum kept)
+     - -0.74 mV
+     - -0.83 mV
+     - -0.32 mV
+     - -1.71 mV
+     - +0.12 mV
+   * - none, but every capacitance of A's nets exchanged with B's
+     - -1.10 mV
+     - -0.55 mV
+     - +0.16 mV
+     - -2.42 mV
+     - +0.77 mV
+
+The last row swaps offset_a and offset_b, so the extra negative offset of the reads in which B is new comes from the
+drawing, not from the devices.
+
+Trimming the read offset
+------------------------
+
+The carry is odd in the previous difference, while the plain offset is the same for both polarities. With the
+bench's input range (VREF - 0.18 V to VREF + 0.18 V) the previous difference can only be negative at the lowest
+level and only positive at the highest, so carry_b and carry_a are the two extremes of real frames as well, and the
+plain offset should sit between them. Run 20 reads about 1 mV low in every read, which is more than half of the
+miss.
+
+The new switches are the knob. Their PMOS halves form a channel from the summing node when a read starts, and
+widening both by 1 um moves every read by about +1.1 mV. Runs 25 and 26 fit a model in which widening only B's moves
+the reads in which B is new by about +2.2 mV/um and the reads in which A is new by about -1.1 mV/um, because the
+charge that B's switch leaves on its bottom plate when it opens stays there until B is read as the old memory. We
+used that to give both memories the same offset. Narrowing the NMOS halves moves the offset up as well, with less
+coupling between sum and the bottom plates than a still wider PMOS.
+
+The row takes, for each sample, the read of largest magnitude with its sign, and then the mean and 3 sigma of those
+values. With the plain offset at zero (run 27), carry_a and carry_b are about the same size, so the worst read
+changes sign from sample to sample and the band spans both (-5.08 to +3.76 mV at the fast corner), although every
+read of every sample lies between -1.77 and +1.73 mV. We therefore set the plain offset about 0.3 mV above zero,
+which leaves carry_a the worst read in every sample at every corner.
+
+Runs 21 onward
+--------------
+
+Each row keeps the previous one's drawing and schematic unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (offset bench, extracted, no mismatch, fast)
+     - offset_a
+     - offset_b
+     - carry_a
+     - carry_b
+   * - 21. run 20 with each memory's capacitors turned over, PLUS on the bottom plate (not kept)
+     - -0.70 mV
+     - -0.91 mV
+     - +1.47 mV
+     - -3.45 mV
+   * - 22. run 20 with the strap over the row 14.5 um above the capacitors instead of 8.5 um
+     - -0.64 mV
+     - -1.07 mV
+     - +0.65 mV
+     - -2.68 mV
+   * - 23. new switches' PMOS 0.5 um instead of 0.4 um
+     - -0.53 mV
+     - -0.95 mV
+     - +0.77 mV
+     - -2.57 mV
+   * - 24. PMOS 0.9 um
+     - -0.08 mV
+     - -0.50 mV
+     - +1.24 mV
+     - -2.14 mV
+   * - 25. PMOS 1.1 um
+     - +0.15 mV
+     - -0.27 mV
+     - +1.47 mV
+     - -1.92 mV
+   * - 26. PMOS 1.0 um in A and 1.3 um in B
+     - -0.28 mV
+     - +0.28 mV
+     - +1.03 mV
+     - -1.39 mV
+   * - 27. PMOS 1.2 um in A and 1.33 um in B
+     - +0.13 mV
+     - +0.13 mV
+     - +1.45 mV
+     - -1.54 mV
+   * - 28. as 27 without the strap over the row (A's slot-7 unit rises to the channel), 17 um under the channel
+     - +0.07 mV
+     - +0.13 mV
+     - +1.39 mV
+     - -1.53 mV
+   * - 29. as 28 with the original 11 um under the channel
+     - +0.08 mV
+     - +0.13 mV
+     - +1.38 mV
+     - -1.51 mV
+   * - 30. as 29 with PMOS 1.47 um in A and 1.6 um in B
+     - +0.39 mV
+     - +0.43 mV
+     - +1.70 mV
+     - -1.22 mV
+   * - 31. as 29 with the new switches' NMOS 0.35 um instead of 0.5 um
+     - +0.36 mV
+     - +0.39 mV
+     - +1.65 mV
+     - -1.22 mV
+   * - 32. as 31 with PMOS 1.21 um in A and 1.29 um in B (the cell drawn now)
+     - +0.43 mV
+     - +0.29 mV
+     - +1.72 mV
+     - -1.32 mV
+
+Run 21 put the TopMetal1 plates of neighbouring A and B units side by side, where the grounded Metal5 strips in the
+gaps do not screen them, and bot_a to bot_b rose to 2.16 fF. Run 22's strap took top_a to bot_b from 0.64 to 0.40 fF
+(10.5 um gave the same 0.40 fF), but once the offset was trimmed the strap bought nothing, so run 28 took it out.
+A's slot-7 unit then rises under B's switches as before run 17, which gives 0.13 fF from top_a to bot_b, 0.20 fF
+from bot_a to bot_b and 0.62 fF from sum to bot_a. With the extra room under the channel gone as well, the cell is
+back to 20926 um2 (22725 um2 with the strap at 14.5 um). Moving the floating levels around (bot_b first, sum second,
+or top_a second and sum last) only traded sum to bot_a against sum to bot_b (0.50 to 0.72 fF each), so it was not
+kept.
+
+At tt run 27 gives +0.18, +0.07, +1.27 and -1.01 mV, and at the slow corner +0.15, +0.18, +1.05 and -0.86 mV. Run 31
+gives +0.33, +0.26, +1.41 and -0.78 mV at tt and +0.26, +0.32, +1.15 and -0.68 mV at the slow corner.
+
+With 30 mismatch samples run 31's core_offset band is +1.44 to +1.85 mV at the fast corner, +1.25 to +1.56 mV at tt
+and +1.02 to +1.27 mV at the slow corner, always from carry_a. carry_b stays between -1.46 and -0.64 mV and the
+plain offsets between +0.16 and +0.53 mV in every sample.
+
+The schematic lacks the drawing's negative offset, so the trim lifts it by about 1.5 mV at the fast corner, and its
+B reads most because B's PMOS is the wider one. Run 31 missed cds_offset on the schematic there (offset_b, band
++1.57 to +2.05 mV). Since the schematic's offset_b and the drawing's carry_b move together with the two widths,
+while the drawing's carry_a must stay the worst read, run 32 moves 0.04 um from B's PMOS to A's. The schematic
+(merframe.toml, fast, no mismatch) then reads +1.21, +1.62, +1.27 and +1.02 mV (offset_a, offset_b, carry_a,
+carry_b). With 30 mismatch samples run 32's core_offset band at the fast corner is +1.51 to +1.92 mV, again always from
+carry_a (carry_b -1.56 to -1.19 mV), and the schematic's cds_offset band there is +1.43 to +1.91 mV (offset_b).
+Without mismatch run 32 gives +0.38, +0.18, +1.46 and -0.86 mV at tt and +0.30, +0.26, +1.19 and -0.75 mV at the
+slow corner. Its 30-sample core_offset bands are +1.30 to +1.61 mV at tt and +1.06 to +1.31 mV at the slow corner
+(signoff sim of merframe_core.toml with 30 samples), and the schematic's cds_offset bands are +0.98 to +1.28 mV
+at tt and +0.69 to +0.96 mV at the slow corner (signoff sim of merframe.toml with 30 samples).
+
+A hand transient of the schematic at the fast corner (A captured at VREF + 0.18 V, B at VREF - 0.18 V, then 160 us
+of hold with the amplifier in reset) gives a droop of the held difference of -0.55 mV with run 31's new switches and
+-0.56 mV with the old ones, so the wider PMOS leaves the four-frame hold as it was.
+
+These figures come from signoff sim of the offset bench on merframe_core.toml without mismatch (runs 21 to 32, and
+tt and slow for runs 27, 31 and 32), with 30 samples for the bands, and from signoff sim of the offset bench on
+merframe.toml for the schematic (run 31 with 30 samples at the fast corner, run 32 without and with mismatch). The
+split of run 20 and the deletions come from ngspice runs of the deck that signoff sim wrote for run 20 at the fast
+corner, with measures of the memory voltages added to its control block. The couplings were summed from each
+variant's extracted netlist (signoff run of merframe_core.toml with only drc, lvs and pex, which passed for every
+row above).

@@ -10,3 +10,7 @@ OUTREF supply that charge instead. We tried it on the offset bench and got -0.1 
 but it has not been adopted, because the sequencer owns that timing.
 
 These figures come from the offset bench without mismatch, run while designing the cell.
+
+The switch named here is the one the cell now calls the new memory's switch (x_new, towards sum). Its halves
+were resized once the core was drawn: the NMOS is 0.35 um and the PMOS 1.21 um in A and 1.29 um in B, which
+cancels the drawn cell's read offset (note on the core's layout parasitics, runs 30 to 32).

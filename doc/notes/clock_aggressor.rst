@@ -57,7 +57,7 @@ Figures
 -------
 
 Run: ``make aggressor``, build/logic/aggressor, tt, 1.2 V, 27 C, 3.2 MHz, gate netlist of rtl/sequencer.sv with
-the acquire phase (196 cells, 2298 MOS devices).
+the acquire phase and servo_hold (199 cells).
 
 .. list-table::
    :header-rows: 1
@@ -67,23 +67,23 @@ the acquire phase (196 cells, 2298 MOS devices).
      - acquire window
      - frames window
    * - logic supply power, average over 7 periods with one capture
-     - 4.35 uW
-     - 4.10 uW
+     - 4.49 uW
+     - 4.24 uW
    * - rising edge, capture (STROBE accepted)
-     - 968.9 fC
-     - 892.6 fC
+     - 949.9 fC
+     - 862.9 fC
    * - rising edge, others (mean)
-     - 491.9 fC
-     - 432.4 fC
+     - 564.6 fC
+     - 504.0 fC
    * - falling edge as STROBE rises
-     - 820.1 fC
-     - 807.2 fC
+     - 887.8 fC
+     - 868.4 fC
    * - falling edge, others (mean)
-     - 546.0 fC
-     - 532.9 fC
+     - 605.1 fC
+     - 591.2 fC
    * - time points, ngspice CPU time
-     - 5310, 309 s
-     - 5255, 291 s
+     - 5268, 326 s
+     - 5234, 319 s
 
 Most of the charge is the clock itself, in the clock tree and the clock inverters of the 44 flip-flops. The
 rising edge that accepts STROBE and the falling edge half a period before it, when STROBE reaches the
@@ -91,8 +91,9 @@ next-state logic, about double it. Over a whole frame the sequencer draws about 
 the earlier figure in the note on the sequencer. The acquire window draws a little more, because the startup
 count is still running there.
 
-The include carries 4 × 968.9 fC = 3.88 pC on every rising edge and 4 × 820.1 fC = 3.28 pC on every falling
-edge, which is an average current of 22.9 uA at 3.2 MHz. Its rising-edge pulse peaks at 2.45 mA.
+The include carries 4 × 949.9 fC = 3.80 pC on every rising edge and 4 × 887.8 fC = 3.55 pC on every falling
+edge, which is an average current of 23.5 uA at 3.2 MHz. Its rising-edge pulse peaked at 2.45 mA with the earlier
+3.88 pC, so it is about 2.4 mA now (scaled, not rerun).
 
 The transistor-level runs cost about 120 s of CPU per simulated microsecond with the 1 nH supply, more than
 twice the figure in Simulation cost of the gate-level sequencer for a supply through 1 ohm alone, so the two

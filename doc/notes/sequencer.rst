@@ -55,6 +55,9 @@ Ports
    * - amp_rst
      - out
      - preamplifier and second stage in reset
+   * - servo_hold
+     - out
+     - leakage servos' integrators held on their reset levels
    * - acquire
      - out
      - leakage servos in their acquire phase, the integrators' pseudo-resistors bypassed
@@ -121,6 +124,10 @@ periods after the synchroniser's release.
      - amp_rst
      - RST_N
      - 128
+   * - servo hold
+     - servo_hold
+     - RST_N
+     - 192
    * - servo acquire
      - acquire
      - 128.5
@@ -130,7 +137,9 @@ periods after the synchroniser's release.
      - 6528.5
      - next RST_N
 
-The amplifier reset lets bias and references settle with the summing nodes clamped. In the acquire phase
+The amplifier reset lets bias and references settle with the summing nodes clamped. servo_hold stays high
+for 64 periods (20 us) after amp_rst falls, so the servos' integrators start the acquire phase once the
+release has settled. In the acquire phase
 the leakage servos of both stages run with their integrators' pseudo-resistors bypassed, so they settle with
 a corner near 1 kHz instead of taking seconds. acquire rises on the falling CLK edge after amp_rst falls,
 following the rule that a phase taking over from another starts half a period later.

@@ -6,17 +6,18 @@ module tb_sequencer;
   localparam realtime PERIOD    = 312.5;
   localparam realtime HALF      = PERIOD / 2.0;
   localparam realtime TOLERANCE = 0.001;
-  localparam int      OUTPUTS   = 14;
+  localparam int      OUTPUTS   = 15;
 
   // Startup edges after release: amp_rst falls on edge 128, acquire half a period after edge 6528
   localparam int AMP_RESET_END = 128;
+  localparam int SERVO_HOLD_END = AMP_RESET_END + 64;
   localparam int ACQUIRE_END   = AMP_RESET_END + 6400;
 
   // Output bit positions
   localparam int A_BOT = 0, A_TRACK = 1, A_RST = 2, A_NEW = 3, A_OLD = 4;
   localparam int B_BOT = 5;
   localparam int BOT = 0, TRACK = 1, RST = 2, NEW = 3, OLD = 4;
-  localparam int CDS_RST = 10, TEST_SEL = 11, AMP_RST = 12, ACQUIRE = 13;
+  localparam int CDS_RST = 10, TEST_SEL = 11, AMP_RST = 12, ACQUIRE = 13, SERVO_HOLD = 14;
 
   logic clk = 1'b0;
   logic strobe = 1'b0;
@@ -25,12 +26,12 @@ module tb_sequencer;
 
   logic a_bot, a_track, a_rst, a_new, a_old;
   logic b_bot, b_track, b_rst, b_new, b_old;
-  logic cds_rst, test_sel, amp_rst, acquire;
+  logic cds_rst, test_sel, amp_rst, acquire, servo_hold;
   logic [OUTPUTS-1:0] outs;
 
   sequencer dut (.*);
 
-  assign outs = {acquire, amp_rst, test_sel, cds_rst, b_old, b_new, b_rst, b_track, b_bot,
+  assign outs = {servo_hold, acquire, amp_rst, test_sel, cds_rst, b_old, b_new, b_rst, b_track, b_bot,
                  a_old, a_new, a_rst, a_track, a_bot};
 
   always #(HALF) clk = ~clk;
@@ -58,7 +59,7 @@ module tb_sequencer;
 
   initial begin
     names = '{"a_bot", "a_track", "a_rst", "a_new", "a_old", "b_bot", "b_track", "b_rst", "b_new",
-              "b_old", "cds_rst", "test_sel", "amp_rst", "acquire"};
+              "b_old", "cds_rst", "test_sel", "amp_rst", "acquire", "servo_hold"};
     for (int i = 0; i < OUTPUTS; i++) begin
       falling_edge_output[i] = (i == A_RST || i == A_RST + 5 || i == CDS_RST || i == ACQUIRE);
       last_rise[i]   = -1.0e9;
@@ -129,7 +130,7 @@ module tb_sequencer;
     logic [OUTPUTS-1:0] value = '0;
     value[A_BOT] = 1; value[A_RST] = 1;
     value[B_BOT] = 1; value[B_BOT + RST] = 1;
-    value[CDS_RST] = 1; value[AMP_RST] = 1;
+    value[CDS_RST] = 1; value[AMP_RST] = 1; value[SERVO_HOLD] = 1;
     return value;
   endfunction
 
@@ -171,7 +172,8 @@ module tb_sequencer;
     end
     expected[TEST_SEL] = model_testing && (model_test_frame == 0 ? k >= 2 :
                                            model_test_frame == 4 ? k <= 59 : 1'b1);
-    expected[AMP_RST] = (model_active_edges < 128);
+    expected[AMP_RST] = (model_active_edges < AMP_RESET_END);
+    expected[SERVO_HOLD] = (model_active_edges < SERVO_HOLD_END);
   endtask
 
   task automatic model_falling_outputs();
@@ -495,6 +497,10 @@ module tb_sequencer;
     check(amp_rst == 0, "amp_rst not released one frame after reset");
     check(acquire == 1, "acquire phase not started after amp_rst");
     check_time(last_fall[AMP_RST], model_release_time + 128 * PERIOD, "amp_rst fell");
+    check(servo_hold == 1, "servo_hold fell with amp_rst");
+    cycles(64);
+    check(servo_hold == 0, "servo_hold still high 64 cycles after amp_rst");
+    check_time(last_fall[SERVO_HOLD], model_release_time + SERVO_HOLD_END * PERIOD, "servo_hold fell");
     end_case();
 
     begin_case("normal frames");

@@ -62,11 +62,14 @@ noise row several times over its limit, and at the fast corner its conductance s
 The whole-channel benches run from reset through the 2 ms acquire phase and read within about 3 ms of the
 reset. The gain, noise, psrr and loops benches hold the pseudo-resistor nodes with 1e20 H ties that carry
 that gate current, so their figures describe the state just after a reset, not a settled one; the leakage
-item on the pending list stands for this. Two servoed input stages on the 1 pF capacitor unit have been
-tried and neither settles at every corner yet; the notes on the leakage servo's attempts and on the input DC
-path have their figures. The drawn core passes DRC and LVS but misses
-its offset row after extraction, so the channel's benches still use the core's schematic. The pending list
-in signoff/pending has every open item, and doc/notes/ has one note for each design failure met.
+item on the pending list stands for this. The servoed input stage on the 1 pF capacitor unit (bleeders on
+pos and neg, a trim with a PI servo on neg and on the second stage's summing node, bias from IBIAS) is in the
+channel on the branch input-stage. There the continuous path settles at the typical and fast corners, but
+ngspice finds no operating point at the slow corner yet, so the branch is not merged; the note on the leakage
+servo cells has its figures. The second stage already uses the 1 pF unit. The drawn core passes DRC and LVS
+and meets its offset row after extraction at every corner, but the channel's benches still use the core's
+schematic. The pending list in signoff/pending has every open item, and doc/notes/ has one note for each
+design failure met.
 
 ## Commands
 

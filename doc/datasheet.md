@@ -21,14 +21,14 @@ The channel runs from one 1.08 to 1.32 V supply, shared with the sequencer's log
 The preamplifier is a PMOS-input telescopic cascode OTA with 11.2 pF input capacitors on each side and
 0.1 pF of feedback, built from one 0.1 pF MIM unit, and stacked MOS pseudo-resistors across the feedback
 capacitors set its high-pass corner. The second stage is the same OTA with a small strong-inversion pair,
-and its starved bias sets the low-pass corner. Two 1 pF memories sample OUT2 with bottom-plate switches,
+5 pF of input and 1 pF of feedback capacitance, and its starved bias sets the low-pass corner. Two 1 pF memories sample OUT2 with bottom-plate switches,
 and a folded-cascode CDS amplifier reads them in series so that OUT − OUTREF is the new frame less the old
 one, with the amplifier's offset stored during its reset.
 
 The thin-oxide input pair passes tens to hundreds of pA of gate tunnelling current into the summing nodes,
 which only the pseudo-resistors can carry. The summing nodes therefore drift after amp_rst falls, and this
 input stage does not reach a steady state (see the results). A leakage servo on each summing node, which
-the sequencer's acquire phase already serves, is the planned fix and is not in this version.
+the sequencer's servo_hold and acquire outputs already serve, is the planned fix and is not in this version.
 
 ## Ports
 
