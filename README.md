@@ -17,43 +17,44 @@ TEST_IN.
 
 ## Results
 
-The tables are signoff's spec tables from `.ci/run` on a clean clone of commit 4d26e6d (2026-12-23), at the
+The tables are signoff's spec tables from `.ci/run` on a clean clone of commit eaf219a (2026-12-23), at the
 typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C) corners. Every figure of the
 channel is on the schematic with estimated wire loads. The core's own row is on its drawn and extracted
-layout. The verdict of that run was SIGNOFF OPEN: every row that missed is on the pending list.
+layout. The verdict of that run was SIGNOFF OPEN for the channel, where every row that missed is on the pending
+list, and SIGNOFF PASS for the core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband gain at 1 kHz, second-stage output loaded by the core | at least 53, at most 55 | 54.651 | dB | slow | 53.722 | 54.651 | met on the schematic |
-| High-pass corner | at most 5 | 20.576 | Hz | fast | 0.26147 | 20.576 | missed on the schematic |
-| High-pass corner, stretch | at most 1 | 20.576 | Hz | fast | 0.26147 | 20.576 | missed on the schematic (stretch) |
-| Low-pass corner | at least 5, at most 12 | 7.5364 | kHz | slow | 7.5364 | 8.1864 | met on the schematic |
-| Input-referred noise, 10 Hz to 10 kHz, .noise plus the frame difference's kT/C estimate | at most 8 | 52.42 | uVrms | fast | 17.533 | 52.42 | missed on the schematic |
-| Input-referred noise, stretch | at most 5 | 52.42 | uVrms | fast | 17.533 | 52.42 | missed on the schematic (stretch) |
-| Input-referred supply rejection at 1 kHz, second-stage output | at least 50 | 86.589 | dB | fast | 86.589 | 100.63 | met on the schematic |
-| CDS residual offset, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | -1.3602 | mV | fast, 3sigma of 30 samples | -1.3602 | -0.24643 | met on the schematic |
-| Test-mode gain from two TEST_IN levels, against the gain for the same step at the signal input | at least -3, at most 3 | 0.5573 | % | fast | -0.3741 | 0.5573 | met on the schematic |
+| Midband gain at 1 kHz, second-stage output loaded by the core | at least 53, at most 55 | 54.654 | dB | slow | 53.733 | 54.654 | met on the schematic |
+| High-pass corner | at most 5 | 20.119 | Hz | fast | 0.26739 | 20.119 | missed on the schematic |
+| High-pass corner, stretch | at most 1 | 20.119 | Hz | fast | 0.26739 | 20.119 | missed on the schematic (stretch) |
+| Low-pass corner | at least 5, at most 12 | 7.5793 | kHz | slow | 7.5793 | 8.2371 | met on the schematic |
+| Input-referred noise, 10 Hz to 10 kHz, .noise plus the frame difference's kT/C estimate | at most 8 | 52.695 | uVrms | fast | 17.522 | 52.695 | missed on the schematic |
+| Input-referred noise, stretch | at most 5 | 52.695 | uVrms | fast | 17.522 | 52.695 | missed on the schematic (stretch) |
+| Input-referred supply rejection at 1 kHz, second-stage output | at least 50 | 74.058 | dB | slow | 74.058 | 77.577 | met on the schematic |
+| CDS residual offset, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | 1.9075 | mV | fast, 3sigma of 30 samples | 0.69477 | 1.9075 | met on the schematic |
+| Test-mode gain from two TEST_IN levels, against the gain for the same step at the signal input | at least -3, at most 3 | -3.678 | % | fast | -3.678 | -0.1648 | missed on the schematic |
 | Analog supply power | at most 100 | 23.428 | uW | tt | 23.428 | 23.428 | met on the schematic |
-| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz, typical | at least 53.5, at most 54.5 | 54.316 | dB | tt | 54.316 | 54.316 | met on the schematic |
-| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz | at least 53, at most 55 | 52.938 | dB | fast | 52.938 | 54.442 | missed on the schematic |
-| Preamplifier loop phase margin | at least 60 | 92.992 | deg | fast | 92.992 | 98.405 | met on the schematic |
-| Second-stage loop phase margin | at least 60 | 92.622 | deg | slow | 92.622 | 93.769 | met on the schematic |
-| CDS amplifier loop phase margin, read phase | at least 60 | 82.046 | deg | slow | 82.046 | 88.399 | met on the schematic |
+| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz, typical | at least 53.5, at most 54.5 | 54.255 | dB | tt | 54.255 | 54.255 | met on the schematic |
+| Frame-difference gain of the whole channel, 1 mVpp at 1 kHz | at least 53, at most 55 |  | dB |  |  |  | not measured |
+| Preamplifier loop phase margin | at least 60 | 110.01 | deg | tt | 110.01 | 115.79 | met on the schematic |
+| Second-stage loop phase margin | at least 60 | 108.67 | deg | slow | 108.67 | 111.41 | met on the schematic |
+| CDS amplifier loop phase margin, read phase | at least 60 | 83.349 | deg | slow | 83.349 | 88.405 | met on the schematic |
 | Phase margin of the preamplifier's leakage servo loops, the worst of them | at least 60 |  | deg |  |  |  | not measured |
 | Phase margin of the second stage's leakage servo loop | at least 60 |  | deg |  |  |  | not measured |
 | Midband gain at 1 kHz at the second-stage output after power-up from 0 V and the servos' settling | at least 53, at most 55 |  | dB |  |  |  | not measured |
-| Model gain at 1 kHz less the transistors' gain | at least -0.3, at most 0.3 | 0.0238 | dB | slow | 0.0012 | 0.0238 | met on the schematic |
+| Model gain at 1 kHz less the transistors' gain | at least -0.3, at most 0.3 | 0.0485 | dB | slow | 0.0199 | 0.0485 | met on the schematic |
 | Self-checking sequencer bench around the model, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.3744 | ns | tt | 0.3744 | 0.3744 | met |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.3701 | ns | tt | 0.3701 | 0.3701 | met |
+| Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.0975 | ns | tt | 0.0975 | 0.0975 | met |
 
 The drawn core (signoff/merframe_core.toml, DRC and LVS clean, extracted capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CDS residual offset of the extracted core alone, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | -3.1134 | mV | fast, 3sigma of 30 samples | -3.1134 | -1.5931 | missed |
+| CDS residual offset of the extracted core alone, both memories holding the same input, no trim, mean and 3 sigma | at least -2, at most 2 | 1.9193 | mV | fast, 3sigma of 30 samples | 1.0626 | 1.9193 | met |
 
 The channel still has the first cut's input stage. Its preamplifier pair is 2 x 400 um2 of thin-oxide PMOS,
 whose gate tunnelling current (about 87 pA a gate at typical, 320 pA at fast) has no path but the
@@ -88,8 +89,8 @@ design failure met.
 | `make plots` | draws the datasheet's curves in doc/plots/ from the newest typical-corner runs under build/signoff |
 
 `.ci/run` installs what it uses where it is missing and calls `make test`. On a clean clone of commit
-4d26e6d with an empty HOME it took 4308 s of wall time on 8 cores and ended green, with both configurations
-SIGNOFF OPEN. The frames bench, about 30 minutes a corner through the 2 ms acquire phase with the logic
+eaf219a with an empty HOME it took 3063 s of wall time on 8 cores and ended green, with the channel SIGNOFF OPEN
+and the core SIGNOFF PASS. The frames bench, about 30 minutes a corner through the 2 ms acquire phase with the logic
 aggressor, is the longest single run, so CI runs well past its aim of 30 minutes.
 
 ## Tools
