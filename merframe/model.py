@@ -32,20 +32,9 @@ def unit_count(text, pattern):
     return len(re.findall(pattern, text, re.M))
 
 
-def bank_units(text, bank):
-    """Units in a bank subcircuit, each a cap_cmim between its two pins."""
-    body = re.search(rf"^\.subckt\s+{bank}\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text, re.M | re.S)
-    if not body:
-        raise MeasurementError(f"no capacitor bank {bank}")
-    a, b, lines = body.groups()
-    return unit_count(lines, rf"^x\S+\s+{a}\s+{b}\s+cap_cmim")
-
-
 def ctest_over_cin(preamp_text):
     test = unit_count(preamp_text, r"^xctest\d*\s+neg\s+\S+\s+cap_cmim")
     signal = unit_count(preamp_text, r"^xcin_n\d+\s+in\s+neg\s+cap_cmim")
-    for bank in re.findall(r"^xcin_n\d+\s+in\s+neg\s+(cap_bank\w*)\s*$", preamp_text, re.M):
-        signal += bank_units(preamp_text, bank)
     if test == 0 or signal == 0:
         raise MeasurementError("the preamplifier has no Ctest or Cin units")
     return test / signal

@@ -55,15 +55,6 @@ def test_units_of_the_test_ratio():
         ctest_over_cin("xcin_n1 in neg cap_cmim w=1u l=1u\n")
 
 
-def test_units_of_the_test_ratio_in_banks():
-    text = "xcin_n1 in neg cap_bank3\nxcin_n2 in neg cap_bank3\nxctest neg tplate cap_cmim w=1u l=1u\n" \
-           ".subckt cap_bank3 a b\nxc1 a b cap_cmim w=1u l=1u\nxc2 a b cap_cmim w=1u l=1u\n" \
-           "xc3 a b cap_cmim w=1u l=1u\n.ends cap_bank3\n"
-    assert ctest_over_cin(text) == pytest.approx(1 / 6)
-    with pytest.raises(MeasurementError):
-        ctest_over_cin("xcin_n1 in neg cap_bank9\nxctest neg tplate cap_cmim w=1u l=1u\n")
-
-
 def test_memory_capacitance_and_its_ktc():
     text = "xca1 top_a bot_a cap_cmim w=10u l=10u\nxca2 top_a bot_a cap_cmim w=10u l=20u\n" \
            "xcb1 top_b bot_b cap_cmim w=50u l=50u\n"
