@@ -4,8 +4,9 @@ Records on the model
 Records too long for CI run on the real-number model with the sequencer's RTL in Icarus, through
 ``make model-records``. The model's parameters are the committed include from the model bench's block
 simulations at the typical corner, and each capture adds the kT/C of a 1 pF memory at 27 C (64.6 uV), a
-stated figure rather than a simulation. The figures below come from one run of that target on the
-sequencer and model of this commit.
+stated figure rather than a simulation. The model describes the channel just after a reset and leaves out
+the summing nodes' drift, so these records hold for that state only. The figures below come from one run of
+that target on the sequencer and model of this commit.
 
 Production test
 ---------------

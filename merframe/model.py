@@ -2,7 +2,9 @@
 
 Run by signoff as a command bench at each corner. It simulates the preamplifier and the second stage each
 alone, writes their gains and corners into the model's include, runs the model on a 1 kHz tone in Icarus,
-simulates the continuous path as one piece on transistors, and prints model.gain_delta_db.
+simulates the continuous path as one piece on transistors, and prints model.gain_delta_db. The transistor run is
+the gain deck's circuit with its operating-point ties, so like the model it describes the channel just after a
+reset, without the summing nodes' drift.
 """
 
 import math

@@ -5,6 +5,8 @@
 // STEP_NS. The memories capture OUT2 on the falling edge of their bottom-plate phase and hold it, and the CDS
 // read gives the new memory less the old one, plus the read's offset and a share of the previous difference.
 // Voltages are relative to VREF (inputs, OUT1, OUT2) and to OUTREF (OUT).
+// It describes the channel just after a reset and leaves out the summing nodes' drift from the input pair's
+// gate current (the leakage item on the pending list).
 
 module channel_model #(
   parameter real STEP_NS = 25.0,

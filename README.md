@@ -23,6 +23,11 @@ channel is on the schematic with estimated wire loads. The core's own row is on 
 layout. The verdict of that run was SIGNOFF OPEN for the channel, where every row that missed is on the pending
 list, and SIGNOFF PASS for the core.
 
+In the channel's table, which is signoff's own output, the status of the midband gain, the supply rejection
+and the model's agreement reads "met just after a reset only; fails once the summing nodes drift", and that
+of the low-pass corner, the preamplifier and second-stage loop margins and the frame-difference gain at
+typical reads "met just after a reset only".
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Midband gain at 1 kHz, second-stage output loaded by the core | at least 53, at most 55 | 54.654 | dB | slow | 53.733 | 54.654 | met on the schematic |
@@ -58,19 +63,20 @@ The drawn core (signoff/merframe_core.toml, DRC and LVS clean, extracted capacit
 
 The channel still has the first cut's input stage. Its preamplifier pair is 2 x 400 um2 of thin-oxide PMOS,
 whose gate tunnelling current (about 87 pA a gate at typical, 320 pA at fast) has no path but the
-pseudo-resistors. The summing nodes therefore drift once amp_rst falls, the current's shot noise sets the
-noise row several times over its limit, and at the fast corner its conductance sets the high-pass corner.
-The whole-channel benches run from reset through the 2 ms acquire phase and read within about 3 ms of the
-reset. The gain, noise, psrr and loops benches hold the pseudo-resistor nodes with 1e20 H ties that carry
-that gate current, so their figures describe the state just after a reset, not a settled one; the leakage
-item on the pending list stands for this. The servoed input stage on the 1 pF capacitor unit (bleeders on
-pos and neg, a trim with a PI servo on neg and on the second stage's summing node, bias from IBIAS) is in the
-channel on the branch input-stage. There the continuous path settles at the typical and fast corners, but
-ngspice finds no operating point at the slow corner yet, so the branch is not merged; the note on the leakage
-servo cells has its figures. The second stage already uses the 1 pF unit. The drawn core passes DRC and LVS
-and meets its offset row after extraction at every corner, but the channel's benches still use the core's
-schematic. The pending list in signoff/pending has every open item, and doc/notes/ has one note for each
-design failure met.
+pseudo-resistors. The current's shot noise sets the noise row several times over its limit, and at the fast
+corner its conductance sets the high-pass corner. The whole-channel benches run from reset through the 2 ms
+acquire phase and read within about 3 ms of the reset. The gain, noise, psrr and loops benches hold the
+pseudo-resistor nodes with 1e20 H ties that carry that gate current, so their figures describe the state just
+after a reset, not a settled one. Without the ties the summing nodes drift once amp_rst falls, until OUT2
+leaves its range and the gain falls far below 53 dB, soonest at the fast corner, so the channel as built does
+not keep its gain in use; the leakage item on the pending list stands for this. The servoed input stage on the
+1 pF capacitor unit (bleeders on pos and neg, a trim with a PI servo on neg and on the second stage's summing
+node, bias from IBIAS) is in the channel on the branch input-stage. There the continuous path settles at the
+typical and fast corners, but ngspice finds no operating point at the slow corner yet, so the branch is not
+merged; the note on the leakage servo cells has its figures. The second stage already uses the 1 pF unit. The
+drawn core passes DRC and LVS and meets its offset row after extraction at every corner, but the channel's
+benches still use the core's schematic. The pending list in signoff/pending has every open item, and
+doc/notes/ has one note for each design failure met.
 
 ## Commands
 
@@ -108,7 +114,7 @@ means that everything that failed stands in signoff/pending, which CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a file: ota_telescopic, pseudo_resistor, preamp, second_stage, bias_distribution, ota_folded_cascode, sample_hold_cds, channel |
 | rtl/ | the sequencer in SystemVerilog |
-| model/ | the channel's real-number model in SystemVerilog and its generated parameters |
+| model/ | the channel's real-number model in SystemVerilog, which describes the channel just after a reset and leaves out the summing nodes' drift, and its generated parameters |
 | layout/ | the KLayout script that draws sample_hold_cds from the PDK's PCells |
 | flow/ | the sequencer's run through the stock OpenROAD flow |
 | benches/ | ngspice decks for the sign-off rows, the cosimulation wrapper of the sequencer and the logic aggressor |

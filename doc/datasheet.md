@@ -26,9 +26,11 @@ and a folded-cascode CDS amplifier reads them in series so that OUT − OUTREF i
 one, with the amplifier's offset stored during its reset.
 
 The thin-oxide input pair passes tens to hundreds of pA of gate tunnelling current into the summing nodes,
-which only the pseudo-resistors can carry. The summing nodes therefore drift after amp_rst falls, and this
-input stage does not reach a steady state (see the results). A leakage servo on each summing node, which
-the sequencer's servo_hold and acquire outputs already serve, is the planned fix and is not in this version.
+which only the pseudo-resistors can carry, so this input stage does not reach a steady state. Without the
+benches' operating-point ties (see the results) the summing nodes drift after amp_rst falls until OUT2
+leaves its range and the gain falls far below 53 dB, soonest at the fast corner, so the channel as built
+does not keep its gain in use. A leakage servo on each summing node, which the sequencer's servo_hold and
+acquire outputs already serve, is the planned fix and is not in this version.
 
 ## Ports
 
@@ -66,9 +68,11 @@ OUT                 <  settling  >< valid: new frame − old frame (15 us) >
 A STROBE is accepted from cycle 120 on; an earlier one is ignored. Without a STROBE the frame stops at
 cycle 127 with X holding and Y tracking until one comes.
 
-After RST_N is released the amplifiers stay in reset for one frame. The sequencer then raises its acquire
-output for 50 frames (2 ms), whether or not STROBE comes, for the summing nodes' servos to settle with a
-fast corner. TEST_EN is accepted only after the acquire phase and one more full frame.
+After RST_N is released the amplifiers stay in reset for one frame. After power-up, hold RST_N low until
+OUTREF has settled, because amplifiers that leave reset while VREF still rises keep an offset at OUT1 and
+OUT2 that takes much of OUT2's range. After the reset frame the sequencer raises its acquire output for 50
+frames (2 ms), whether or not STROBE comes, for the summing nodes' servos to settle with a fast corner.
+TEST_EN is accepted only after the acquire phase and one more full frame.
 
 ## Test procedure
 
@@ -96,6 +100,11 @@ marked missed are not met, and signoff/pending gives the reason for each. The co
 pass band, noise, supply rejection, loop margins) are taken with 1e20 H ties on the pseudo-resistor nodes,
 which carry the input pair's gate current (the gain, noise and psrr benches print it: about 87 pA on each
 preamplifier input at tt and 317 pA at fast), so they describe the state just after a reset.
+
+In the channel's table, which is signoff's own output, the status of the midband gain, the supply rejection
+and the model's agreement reads "met just after a reset only; fails once the summing nodes drift", and that
+of the low-pass corner, the preamplifier and second-stage loop margins and the frame-difference gain at
+typical reads "met just after a reset only".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
