@@ -18,7 +18,11 @@ cells (the leakage servo and its bias from IBIAS), the second stage moved to the
 and the sequencer gained servo_hold. That change went to a reviewer who saw only the specification, the plan,
 a description of the change and the limits, and who worked it with small .op, .dc and .noise runs of kit
 devices and hand calculations. Its findings are cases D1 to D8. The cells are in the channel only on the
-branch input-stage, so none of the B and D cases is covered by a sign-off row yet.
+branch input-stage, so none of the B and D cases is covered by a sign-off row yet. A change that would have
+made CLK a digital clock in the cosimulated benches, to shorten the frames bench, went to a reviewer who saw
+only the specification, the plan and a description of the change, and who worked it with small ngspice decks
+that counted time points. Its findings are cases K1 to K3, and the change was dropped (note on the frames
+bench's time).
 Each row gives the failing case, its severity, what the design does about it and the run that covers it.
 
 .. list-table::
@@ -170,7 +174,7 @@ Each row gives the failing case, its severity, what the design does about it and
      - Three test sequences with re-entry at the ninth STROBE need about 25 frames, not 18, so the testmode bench
        runs longer than the 8 minutes planned.
      - minor
-     - Accepted. The bench's time is recorded in the sign-off logs and the bench has a limit of 15 minutes.
+     - Accepted. The bench's time is recorded in the sign-off logs and the bench has a time-out of 90 minutes.
      - CI wall time in the README.
    * - G1
      - A servo zero made by a pseudo-resistor follows its spread of three decades (1.2 TΩ at tt, 13 GΩ at ff and
@@ -401,3 +405,22 @@ Each row gives the failing case, its severity, what the design does about it and
      - Accepted. The gain bench on the branch gives 2.50 Hz at tt and 4.92 Hz at fast; the 1 Hz stretch row is
        missed.
      - Row hpf on the branch (signoff sim of the gain bench at tt and fast).
+   * - K1
+     - The logic aggressor keeps an analog copy of CLK and its replayed current pulses, so the 750 us after the
+       acquire phase still dominate the frames bench: in a toy deck, 179,297 time points with the digital CLK
+       and the aggressor against 178,935 with the analog CLK and the aggressor.
+     - serious
+     - The change was dropped; the frames bench's time-out covers its measured CPU time.
+     - Hand runs of the frames deck at typical (note on the frames bench's time).
+   * - K2
+     - The specification asks benches to feed signals and clocks through a real source impedance with real
+       edges, and a digital CLK has neither.
+     - minor
+     - The change was dropped, so CLK keeps its source with 1 ns edges through 100 Ω.
+     - benches/include/channel_bench.sp.
+   * - K3
+     - The bridge that starts the digital clock sees its ramp at the next analog time point, so CLK rose at
+       n periods + 1.14 ns, not 1 ns.
+     - note
+     - The change was dropped.
+     - None needed.

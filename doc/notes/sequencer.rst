@@ -244,7 +244,7 @@ through ADC bridges with one threshold at VDD/2 and the outputs through DAC brid
 
    .include ../benches/include/sequencer_cosim.sp
    xsequencer clk strobe test_en rst_n a_bot a_track a_rst a_new a_old b_bot b_track b_rst b_new b_old
-   + cds_rst test_sel amp_rst acquire vdd vss sequencer_cosim
+   + cds_rst test_sel amp_rst servo_hold acquire vdd vss sequencer_cosim
 
 The model line names the Icarus build as ``$ROOT/build/logic/sequencer.vvp``. Under signoff, ``$ROOT`` is
 replaced by the project's root and the file is linked into the run folder. ngspice lowers the case of the path,
