@@ -95,10 +95,11 @@ doc/notes/ has one note for each design failure met.
 | `make plots` | draws the datasheet's curves in doc/plots/ from the newest typical-corner runs under build/signoff |
 
 `.ci/run` installs what it uses where it is missing and calls `make test`. On a clean clone of commit
-eaf219a with an empty HOME it took 3063 s of wall time on 8 cores and ended green, with the channel SIGNOFF OPEN
-and the core SIGNOFF PASS. The frames bench is the longest single run: at typical, 63 CPU-minutes through the
-2 ms acquire phase and 19 frames with the logic aggressor (note on the frames bench's time), so it has a time-out
-of 120 minutes and CI runs well past its aim of 30 minutes.
+67c677c with an empty HOME it took 5283 s of wall time on 8 cores and ended green, with the channel SIGNOFF OPEN
+and the core SIGNOFF PASS. The frames bench is the longest single run: at typical, through the 2 ms acquire
+phase and 19 frames with the logic aggressor, it took 64 minutes in that run and 63 CPU-minutes in a hand run
+on an idle core (note on the frames bench's time), so it has a time-out of 120 minutes and CI runs well past its
+aim of 30 minutes.
 
 ## Tools
 
