@@ -2,13 +2,13 @@ The frames bench's time at typical
 ==================================
 
 Clean-clone CI runs of d0c7424 stopped the frames bench at typical at its 60-minute time-out, so the rows
-frames_tt and frames were not judged there. In one of them the run had used about 59 CPU-minutes in its 60, so
-it was not waiting for a core: the bench needs more CPU than the time-out gave it. A hand run of the same deck at typical on
-an otherwise idle machine took 63.3 CPU-minutes (65.2 minutes of wall time) and 674,452 time points. A second
-hand run that stopped at 2045.3 us, before the logic aggressor starts, took 19.4 CPU-minutes and 206,196 time
-points, so the last 748 us, with the aggressor, cost about 44 CPU-minutes and 468,000 points, about 196 in each
-CLK period. In the run at slow that one of those CI runs saved, 68 to 86 time points of a period fall within 16 ns after one of its two
-CLK edges, while the shared VDD swings over 7.9 mV after each replayed charge.
+frames_tt and frames were not judged there. In one of them the run had used about 59 CPU-minutes in its 60, so it
+was not waiting for a core: the bench needs more CPU than the time-out gave it. A hand run of the same deck at
+typical on an otherwise idle machine took 63.3 CPU-minutes (65.2 minutes of wall time) and 674,452 time points. A
+second hand run that stopped at 2045.3 us, before the logic aggressor starts, took 19.4 CPU-minutes and 206,196
+time points, so the last 748 us, with the aggressor, cost about 44 CPU-minutes and 468,000 points, about 196 in
+each CLK period. In the run at slow that one of those CI runs saved, 68 to 86 time points of a period fall within
+16 ns after one of its two CLK edges, while the shared VDD swings over 7.9 mV after each replayed charge.
 
 A digital CLK for the cosimulated benches was tried: a NAND fed back on itself with a half-period delay, so
 that CLK had no analog node and no time-step breaks at its corners. Over 300 us from power-up at typical it cut
